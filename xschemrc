@@ -1,0 +1,8 @@
+# ==============================================================================
+# xschemrc -- SPOQI schematic library set-up
+# ==============================================================================
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/xschem
+set top_is_subckt 1
+set undo_type memory
+set netlist_type spice
