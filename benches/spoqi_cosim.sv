@@ -25,19 +25,27 @@ module spoqi_cosim (
         .valid   (valid)
     );
 
-    // Codes and sampled bits for the bench's post-processing
-    integer codes, bits;
+    // Clock index, sampled bits and codes for the bench's post-processing
+    integer clocks, bits, codes;
     initial begin
-        codes = $fopen("codes.txt", "w");
-        bits  = $fopen("bits.txt", "w");
+        clocks = $fopen("clocks.txt", "w");
+        bits   = $fopen("bits.txt", "w");
+        codes  = $fopen("codes.txt", "w");
     end
 
+    // Before this edge's updates, running_n is the clock whose bit is sampled
     always @(posedge din[0]) begin
-        $fwrite(bits, "%0.3f %b %b %b\n", $realtime, din[1], din[3], dout);
-        $fflush(bits);
+        if (din[1]) begin
+            $fwrite(bits, "%0.3f %b %0d %b\n", $realtime, seq.running_pre, seq.running_n, din[3]);
+            $fflush(bits);
+        end
     end
 
     always @(negedge din[0]) begin
+        if (din[1]) begin
+            $fwrite(clocks, "%0.3f %b %0d\n", $realtime, seq.running_pre, seq.running_n);
+            $fflush(clocks);
+        end
         if (valid) begin
             $fwrite(codes, "%0.3f %0d %0d\n", $realtime, code_i, code_q);
             $fflush(codes);

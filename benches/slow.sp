@@ -1,0 +1,33 @@
+* ==============================================================================
+* slow.sp -- whole modulator, slow mode, one tone, code error and power
+* ==============================================================================
+* 0.795 FS at 220 deg, phased for samples that start at 1449.3 ns (CLK's
+* falling edge of clock 0 plus the p1e delay measured at typical).
+.include ../spice/modulator.spice
+.param fast=0 amp=0.636 phase=346.5 release=1.02u
+.include stimulus.spice
+.model spoqi_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spoqi_cosim"]
+
+.save v(xmod.p1e) v(xmod.p1) v(xmod.xsh.csp_top) v(xmod.xsh.csn_top)
++ v(xmod.xsh.csp_bot) v(xmod.xsh.csn_bot) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 0.1n 17.5u 0 0.5n
+wrdata wave.txt v(xmod.p1e) v(xmod.p1) v(xmod.xsh.csp_top) v(xmod.xsh.csn_top)
++ v(xmod.xsh.csp_bot) v(xmod.xsh.csn_bot)
+
+* Supply and reference power over the conversion
+let supply = -v(vdd) * i(Vdd)
+let references = -(1.3 * i(Vrefp) + 0.5 * i(Vrefn) + 0.9 * i(Vvcm) + 0.55 * i(Vvcmi))
+meas tran supply_w avg supply from=1.385u to=17.385u
+meas tran references_w avg references from=1.385u to=17.385u
+let power_mw = supply_w * 1e3
+let reference_mw = references_w * 1e3
+echo "power_mw = $&power_mw"
+echo "reference_power_mw = $&reference_mw"
+.endc
+.end

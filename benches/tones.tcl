@@ -1,0 +1,180 @@
+# ==============================================================================
+# tones.tcl -- whole modulator, fast mode, three 2 MHz tones
+# ==============================================================================
+set root [file normalize [pwd]]
+source [file join $root scripts measure.tcl]
+
+proc fail {message} {
+    puts stderr "tones: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir [file normalize $env(SIGNOFF_DIR)]
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+# 0.795 FS at these phases keeps every decision after the first 4.8 mV from a tie.
+set tones     {2.5 137 267.5}
+set amplitude [expr {0.795 * 0.8}]
+set frequency 2e6
+set m         32
+set release   1.02e-6
+set stop      9.5e-6
+
+# Clock 0 of the first conversion starts at the third rising edge after
+# release (10 ns + 11 x 125 ns). Its sample is taken when p1e falls, some
+# nanoseconds after CLK's falling edge at 1447.75 ns; a short run measures that
+# delay at this corner so that the tones land on their planned phases.
+set clock_fall 72.75e-9
+set first_fall 1447.75e-9
+
+# Cs plates inside sh, sampling side then summing side, p then n
+set plates {xmod.xsh.csp_top xmod.xsh.csn_top xmod.xsh.csp_bot xmod.xsh.csn_bot}
+if {[info exists env(SPOQI_CS_PLATES)]} {
+    set plates $env(SPOQI_CS_PLATES)
+}
+
+# ------------------------------------------------------------------------------
+# Logic image and decks
+# ------------------------------------------------------------------------------
+set image [file join $dir spoqi_cosim]
+if {[catch {exec iverilog -g2012 -o $image \
+        [file join $root benches spoqi_cosim.sv] [file join $root rtl spoqi_seq.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Sampling instant at this corner
+# ------------------------------------------------------------------------------
+proc write_deck {path title params control} {
+    global env root image saved
+    set fd [open $path w]
+    puts $fd "* $title"
+    puts $fd ".include $env(SIGNOFF_HEADER)"
+    puts $fd ".include $env(SIGNOFF_NETLIST)"
+    puts $fd ".include [file join $root spice modulator.spice]"
+    puts $fd ".param $params"
+    puts $fd ".include [file join $root benches stimulus.spice]"
+    puts $fd ".model spoqi_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]"
+    puts $fd ".save [join $saved]"
+    puts $fd ".control"
+    puts $fd "set num_threads=1"
+    puts $fd "set wr_singlescale"
+    puts $fd "set wr_vecnames"
+    puts $fd "option numdgt=9"
+    puts $fd [join $control \n]
+    puts $fd "quit"
+    puts $fd ".endc"
+    puts $fd ".end"
+    close $fd
+}
+
+proc start_run {folder deck} {
+    return [open "|sh -c {cd [list $folder] && exec ngspice $deck < /dev/null > ngspice.log 2>&1}" r]
+}
+
+proc finish_run {folder pipe label} {
+    if {[catch {close $pipe} message]} {
+        fail "ngspice failed for $label: $message (see $folder/ngspice.log)"
+    }
+    set log [read [set fd [open [file join $folder ngspice.log]]]][close $fd]
+    if {[regexp -line {^.*([Ee]rror|aborted).*$} $log line]} {
+        fail "ngspice reported for $label: $line"
+    }
+}
+
+set saved [list v(xmod.p1e) v(xmod.p1)]
+foreach plate $plates {
+    lappend saved v($plate)
+}
+
+
+set align [file join $dir align]
+file mkdir $align
+set probe_phase 90.0
+write_deck [file join $align align.sp] "sampling instant" \
+    "fast=1 amp=$amplitude phase=$probe_phase release=$release" \
+    [list "tran 0.1n 0.8u 0 0.5n" "wrdata wave.txt [join $saved]"]
+finish_run $align [start_run $align align.sp] "the sampling-instant run"
+
+# While rst_n is low swap stays 0, so every held sample is the EMF itself,
+# late by the tracking lag of the source and switch resistance into Cs.
+if {[catch {
+    set wave [measure::read_table [file join $align wave.txt] $saved]
+    set times [dict get $wave time]
+    set level [expr {$env(SIGNOFF_VDD) / 2.0}]
+    set p1_falls [measure::crossings $times [dict get $wave [lindex $saved 1]] $level fall]
+    set delays {}
+    set lags {}
+    set omega [expr {4.0 * acos(-1) * $frequency}]
+    foreach t [measure::crossings $times [dict get $wave [lindex $saved 0]] $level fall] {
+        if {$t < 0.3e-6} {
+            continue
+        }
+        lappend delays [expr {fmod($t - $clock_fall, 125e-9)}]
+        set held_at [measure::first_after $p1_falls $t [expr {$t + 20e-9}]]
+        set held 0.0
+        foreach plate [lrange $saved 2 end] sign {1 -1 -1 1} {
+            set held [expr {$held + $sign * [measure::value_at $times [dict get $wave $plate] $held_at]}]
+        }
+        set slope [expr {$omega / 2.0 * $amplitude * cos($omega / 2.0 * $t + $probe_phase * acos(-1) / 180.0)}]
+        if {abs($slope) > 0.5 * $omega / 2.0 * $amplitude} {
+            lappend lags [expr {([measure::sine_emf $amplitude $frequency $probe_phase $t] - $held) / $slope}]
+        }
+    }
+    if {[llength $delays] < 3 || [llength $lags] < 2} {
+        error "only [llength $delays] p1e edges and [llength $lags] usable samples"
+    }
+    set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set lag [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
+} message]} {
+    fail "sampling instant: $message"
+}
+set first_sample [expr {$first_fall + $delay - $lag}]
+puts [format "p1e falls %.2f ns after CLK's falling edge; the held samples lag the EMF by %.3f ns" \
+    [expr {1e9 * $delay}] [expr {1e9 * $lag}]]
+
+proc sine_phase {degrees} {
+    global frequency first_sample
+    # EMF = A cos(2 pi f (t - t0) + phi), written as a sine of t
+    set phase [expr {$degrees + 90.0 - 360.0 * $frequency * $first_sample}]
+    return [expr {fmod(fmod($phase, 360.0) + 360.0, 360.0)}]
+}
+
+set runs {}
+set index 0
+foreach degrees $tones {
+    set run [file join $dir tone$index]
+    file mkdir $run
+    write_deck [file join $run tone.sp] "tone $degrees deg, fast mode" \
+        "fast=1 amp=$amplitude phase=[sine_phase $degrees] release=$release" \
+        [list "tran 0.1n $stop 0 0.5n" "wrdata wave.txt [join $saved]"]
+    set pipe [start_run $run tone.sp]
+    lappend runs $degrees $run $pipe
+    incr index
+}
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+set results {}
+foreach {degrees run pipe} $runs {
+    finish_run $run $pipe "$degrees deg"
+}
+foreach {degrees run pipe} $runs {
+    set emf [list measure::sine_emf $amplitude $frequency [sine_phase $degrees]]
+    if {[catch {
+        set result [measure::from_run $run $saved [expr {$env(SIGNOFF_VDD) / 2.0}] $m $emf]
+    } message]} {
+        fail "$degrees deg: $message"
+    }
+    puts [measure::describe [format "tone %5.1f deg" $degrees] $result]
+    lappend results $result
+}
+puts [measure::figures $results]
