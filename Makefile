@@ -4,9 +4,9 @@
 CELLS   := sh int1 int2 comp dac clkgen
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist cosim test tones signoff clean
 
-all: netlist
+all: netlist cosim
 
 # ------------------------------------------------------------------------------
 # Schematics
@@ -15,6 +15,26 @@ netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: $(SOURCES)
 	tclsh scripts/netlist.tcl $*
+
+# ------------------------------------------------------------------------------
+# Sequencer for the transient
+# ------------------------------------------------------------------------------
+cosim: build/cosim/spoqi_cosim
+
+build/cosim/spoqi_cosim: rtl/spoqi_seq.sv benches/spoqi_cosim.sv scripts/cosim.tcl
+	tclsh scripts/cosim.tcl
+
+# ------------------------------------------------------------------------------
+# Tests, main transient and sign-off
+# ------------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+tones: all
+	signoff sim signoff/spoqi.toml tones --corner tt
+
+signoff: all
+	tclsh scripts/signoff.tcl
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@
 .include stimulus.spice
 .model spoqi_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spoqi_cosim"]
 
-.save v(xmod.p1e) v(xmod.p1) v(xmod.xsh.csp_top) v(xmod.xsh.csn_top)
-+ v(xmod.xsh.csp_bot) v(xmod.xsh.csn_bot) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
+.save v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
++ v(xmod.xsh.top_p) v(xmod.xsh.top_n) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
 
 .control
 set num_threads=1
@@ -17,8 +17,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 0.1n 17.5u 0 0.5n
-wrdata wave.txt v(xmod.p1e) v(xmod.p1) v(xmod.xsh.csp_top) v(xmod.xsh.csn_top)
-+ v(xmod.xsh.csp_bot) v(xmod.xsh.csn_bot)
+wrdata wave.txt v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
++ v(xmod.xsh.top_p) v(xmod.xsh.top_n)
 
 * Supply and reference power over the conversion
 let supply = -v(vdd) * i(Vdd)

@@ -26,8 +26,8 @@ if {![regexp -line {^\.param fast=0 amp=(\S+) phase=(\S+) } $text -> amplitude p
     fail "no slow-mode tone in $deck"
 }
 
-set signals {v(xmod.p1e) v(xmod.p1) v(xmod.xsh.csp_top) v(xmod.xsh.csn_top)
-    v(xmod.xsh.csp_bot) v(xmod.xsh.csn_bot)}
+set signals {v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
+    v(xmod.xsh.top_p) v(xmod.xsh.top_n)}
 if {[catch {
     set result [measure::from_run $dir $signals [expr {$env(SIGNOFF_VDD) / 2.0}] 64 \
         [list measure::sine_emf $amplitude 2e6 $phase]]

@@ -35,10 +35,7 @@ set clock_fall 72.75e-9
 set first_fall 1447.75e-9
 
 # Cs plates inside sh, sampling side then summing side, p then n
-set plates {xmod.xsh.csp_top xmod.xsh.csn_top xmod.xsh.csp_bot xmod.xsh.csn_bot}
-if {[info exists env(SPOQI_CS_PLATES)]} {
-    set plates $env(SPOQI_CS_PLATES)
-}
+set plates {xmod.xsh.sample_p xmod.xsh.sample_n xmod.xsh.top_p xmod.xsh.top_n}
 
 # ------------------------------------------------------------------------------
 # Logic image and decks

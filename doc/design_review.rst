@@ -1,0 +1,132 @@
+=====================
+SPOQI design review
+=====================
+
+1 Scope
+=======
+
+The modulator plan was reviewed before any circuit work by reviewers who had
+only the specification and the plan. Each finding was shown with a concrete
+failing case worked by hand or on an ideal loop model, and the plan was changed
+for every one. A second reading of the plan added cases R1 to R3. No limit of
+the specification was eased.
+
+2 Findings
+==========
+
+The table below lists each finding with the test or run that now covers it.
+Where the covering run is not built yet, the finding is listed in the pending
+list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - O1
+     - After a reset both integrator states are zero, so the first decision is
+       an exact tie. Flipping it moves a fast code by 3 LSB, and a tie can leave
+       the NAND SR latch near mid-rail and send an unknown bit to the logic.
+     - serious
+     - The comparator skips its first decision and the latch is preset to +1
+       (port first). The ideal reference and the model use +1. The bit bridge
+       switches at VDD/2.
+     - comp_tie bench at four corners; tones and slow count first decisions
+       that are not +1 (row tones_first_bits); ideal-reference test of the
+       preset. The Icarus reset test is pending.
+   * - L1
+     - At x = 0.8 Vr the ideal loop meets exact ties, so the reference code is
+       itself ambiguous by 2 LSB.
+     - serious
+     - Test tones of 0.795 FS at 2.5, 137 and 267.5 degrees, whose decisions
+       after the first clear 4.8 mV in both modes.
+     - Ideal-reference test of the tone margins; tones prints the smallest
+       margin of each run.
+   * - O2
+     - The 4 LSB slow-mode limit is 3.1 mV, and the sampling lag of source and
+       switch resistance into Cs alone is 3.4 mV at ss_cold.
+     - serious
+     - The ideal reference is fed the voltage held on Cs when p1e opens. Each
+       sampling switch is held to 150 ohm. The error against the source EMF is
+       printed apart.
+     - tones and slow compare against held samples and print the error against
+       the EMF; switch_ron bench at four corners.
+   * - L2
+     - Through the XSPICE bridges, sel moves after p1's edge at ff_cold, so the
+       two CI pairs share charge.
+     - serious
+     - The logic computes its controls one clock ahead, clkgen registers them on
+       p2's falling edge, and the CI select is break-before-make.
+     - clkgen_timing bench (every control edge inside the gap, break-before-make
+       time); tones at four corners.
+   * - L3
+     - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
+       overdrive, so its Ron reaches tens of kilohms.
+     - serious
+     - Summing nodes at VCMI = 0.55 V with NMOS switches, a PMOS LVT input pair,
+       and LVT transmission gates for 0.5 to 1.3 V.
+     - switch_ron bench at four corners.
+   * - L4
+     - Two stacked PMOS VSG in one well need 1.75 V at ss and -40 C, more than
+       the 1.7 V supply.
+     - moderate
+     - The class-AB bias never stacks two PMOS VSG in one well, and every
+       current source keeps 0.15 V.
+     - int1_loop and int2_loop print the headroom of each current source and
+       the output quiescent current at every corner.
+   * - B3
+     - Two-stage settling planned at 60 degrees needs 55 ns at ss_hot.
+     - serious
+     - OTA1 designed for 65 degrees and 60 MHz at ss_hot.
+     - int1_settle at four corners; int1_loop phase margin at four corners.
+   * - O3
+     - One code step at +-0.6 FS moves a two-conversion gain estimate by 0.32 %.
+     - moderate
+     - The mismatch bench takes offset and gain from the charge per clock.
+     - mismatch bench; test of its post-processing with a 0.10 % Cs/Cd change.
+   * - O4
+     - Whole-circuit mismatch and faults on the longest bench take the run past
+       120 minutes on two cores.
+     - serious
+     - Front-end mismatch bench, faults aimed at one-minute benches.
+     - The CI run prints the minutes of each bench.
+   * - O5
+     - Excluding DC from SNDR hides an untrimmed offset.
+     - minor
+     - Only the image bin is excluded.
+     - Pending with the model.
+   * - B5
+     - 20 pF of MIM in 0.25 pF units with a dummy ring needs about 0.02 mm2.
+     - minor
+     - MIM budget of 0.02 mm2.
+     - Pending with the int1 layout.
+   * - R1
+     - The logic changes sel_d, swap_d, rst_d and first_d just after CLK rises,
+       on the edge that also makes p2 fall and clocks clkgen's flip-flops, so a
+       slow p2 edge can take the next clock's value.
+     - serious
+     - clkgen first captures the four controls on CLK's falling edge, then
+       applies them with the flip-flops on p2's falling edge.
+     - clkgen_timing bench with bridge-like inputs that change 0.5 to 3 ns after
+       CLK rises (wrong-clock count); tones at four corners.
+   * - R2
+     - With the swap pair wired straight, Cs holds +0.79, -0.79, +0.79 FS, the
+       reference is fed the same wrong samples, and the code error stays near
+       zero.
+     - serious
+     - tones and slow compare every held sample with the source EMF times
+       +, -, -, + at p1e opening within 4 mV.
+     - Rows tones_sample_tracking and slow_sample_tracking; measurement test of
+       a conversion sampled without the swap.
+   * - R3
+     - During reset the OTA has no feedback, so its offset drives current into
+       the reset switches and leaves a differential voltage on the CI pair.
+     - serious
+     - In reset the selected pair is disconnected from the OTA and each plate is
+       tied to its reference; sump and sumn are each tied to VCMI.
+     - mismatch bench measures the u1 left by a reset and adds 2e/(M c1) to
+       the offset.
