@@ -16,6 +16,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
 }
 set root [file normalize [pwd]]
 set dir [file normalize $env(SIGNOFF_DIR)]
+source [file join $root scripts noise.tcl]
 
 # ------------------------------------------------------------------------------
 # Run one helper deck with the corner's header and cells
@@ -43,61 +44,31 @@ proc run_deck {name} {
         fail "$name: ngspice failed, see $log"
     }
     set text [read [set fd [open $log]]][close $fd]
-    if {[regexp -line {^.*(Error|error:|aborted|singular).*$} $text line]} {
-        fail "$name: $line"
-    }
-    set figures [dict create]
-    foreach {- key value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
-            fail "$name: $key reads '$value'"
-        }
-        dict set figures $key $value
+    if {[catch {noise::parse $text $name} figures]} {
+        fail $figures
     }
     return $figures
 }
 
-proc take {figures key} {
-    if {![dict exists $figures $key]} {
-        fail "no $key"
-    }
-    return [dict get $figures $key]
-}
-
 # ------------------------------------------------------------------------------
-# Terms per channel sample, referred to the input in uV rms
+# Input-referred figure over 64 clocks per channel
 # ------------------------------------------------------------------------------
-# Cd equals Cs, so DAC charge noise refers to the input one to one, and
-# charge noise on CI refers to it through c1 = Cd / CI as the deck measures it.
 set sample [run_deck noise_sample]
 set transfer [run_deck noise_transfer]
-set c1 [take $transfer transfer_c1]
-set sample_cs [take $sample sample_cs_uv]
-set sample_cd [take $sample sample_cd_uv]
-set transfer_high [expr {[take $transfer transfer_ci_high_uv] / $c1}]
-set transfer_low [expr {[take $transfer transfer_ci_low_uv] / $c1}]
-set white [expr {sqrt($sample_cs ** 2 + $sample_cd ** 2 + $transfer_high ** 2)}]
+if {[catch {
+    set result [noise::combine $sample $transfer 64]
 
-# ------------------------------------------------------------------------------
-# Decimator averaging, slow mode
-# ------------------------------------------------------------------------------
-# Sample j of M enters the code with weight (M - j + 1) / N, N = M (M + 1) / 2.
-# Noise below the conversion rate is common to all samples and passes whole.
-set clocks 64
-set weights 0.0
-for {set m 1} {$m <= $clocks} {incr m} {
-    set weights [expr {$weights + $m * $m}]
+    # kT/C of the Cs pair, a check on the sampled term
+    set ktc [noise::ktc 0.5e-12 $env(SIGNOFF_TEMP)]
+} message]} {
+    fail $message
 }
-set averaging [expr {sqrt($weights) / ($clocks * ($clocks + 1) / 2.0)}]
-set total [expr {sqrt(($averaging * $white) ** 2 + $transfer_low ** 2)}]
-
-# Sampled kT/C of the Cs pair, as a check on the first term
-set ktc [expr {1e6 * sqrt(2 * 1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 0.5e-12)}]
 
 puts "noise: estimate from .noise of static phases and sampled kT/C, not from a transient"
-puts [format "noise_sample_cs_uv = %.4g" $sample_cs]
-puts [format "noise_sample_cd_uv = %.4g" $sample_cd]
+puts [format "noise_sample_cs_uv = %.4g" [dict get $result sample_cs]]
+puts [format "noise_sample_cd_uv = %.4g" [dict get $result sample_cd]]
 puts [format "noise_ktc_cs_uv = %.4g" $ktc]
-puts [format "noise_transfer_uv = %.4g" $transfer_high]
-puts [format "noise_transfer_low_uv = %.4g" $transfer_low]
-puts [format "noise_per_sample_uv = %.4g" $white]
-puts [format "input_noise_uv = %.4g" $total]
+puts [format "noise_transfer_uv = %.4g" [dict get $result transfer_high]]
+puts [format "noise_transfer_low_uv = %.4g" [dict get $result transfer_low]]
+puts [format "noise_per_sample_uv = %.4g" [dict get $result per_sample]]
+puts [format "input_noise_uv = %.4g" [dict get $result total]]
