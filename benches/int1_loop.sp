@@ -1,0 +1,194 @@
+int1_loop -- first-integrator Tian loop gain and phase margin
+* ==============================================================================
+* int1_loop.sp -- first-integrator Tian loop bench
+* ==============================================================================
+* The switches are held static in one phase at a time. DC paths through
+* 1e15 H inductors set the operating point and vanish above 1 Hz: a servo
+* holds the differential output on the summing nodes, and the CMFB sense node
+* gets the level that its refresh charge would give (outcm - cmc = VCM - cmref).
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+Vdd      vdd      0   {vdd}
+Vss      vss      0   0
+Vvcm     vcm_s    0   0.9
+Rvcm     vcm_s    vcm 10
+Cvcm     vcm      0   100p
+Vvcmi    vcmi_s   0   0.55
+Rvcmi    vcmi_s   vcmi 10
+Cvcmi    vcmi     0   100p
+Vrefp    refp_s   0   1.3
+Rrefp    refp_s   refp 10
+Crefp    refp     0   100p
+Vrefn    refn_s   0   0.5
+Rrefn    refn_s   refn 10
+Crefn    refn     0   100p
+Ibias1   vdd      ibias1 10u
+Ibias2   vdd      ibias2 10u
+
+* ------------------------------------------------------------------------------
+* Static controls, phase 1 to start
+* ------------------------------------------------------------------------------
+Vp1      p1       0   {vdd}
+Vp1b     p1b      0   0
+Vp1e     p1e      0   {vdd}
+Vp1eb    p1eb     0   0
+Vp2      p2       0   0
+Vp2b     p2b      0   {vdd}
+Vlatch   latch    0   0
+Vsel     sel      0   {vdd}
+Vselb    selb     0   0
+Vlow     low      0   0
+Vhigh    high     0   {vdd}
+
+* ------------------------------------------------------------------------------
+* First integrator with Tian probes between aop/aon and outp/outn
+* ------------------------------------------------------------------------------
+Xdut     sump sumn aop aon outp outn p1 p2 sel selb low vcm vcmi ibias1 vdd vss int1
+Vprobep  aop  outp dc 0 ac 0
+Vproben  aon  outn dc 0 ac 0
+Iprobep  0    outp dc 0 ac 0
+Iproben  0    outn dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Summing-node loads: sampler and DAC, decision q = 1
+* ------------------------------------------------------------------------------
+Vif      if_s     0   0.9
+Rifp     if_s     ifp 100
+Rifn     if_s     ifn 100
+Xsh      ifp ifn sump sumn p1 p1b p1e p1eb p2 p2b low high vcm vcmi vdd vss sh
+Xdac     sump sumn high low p1 p2 refp refn vcm vcmi vdd vss dac
+
+* ------------------------------------------------------------------------------
+* Output loads: second integrator and comparator in1 pair
+* ------------------------------------------------------------------------------
+Xload    outp outn a2p a2n a2p a2n p1 p2 sel selb low vcm vcmi ibias2 vdd vss int2
+Xcomp    outp outn a2p a2n latch low qc qbc vdd vss comp
+
+* ------------------------------------------------------------------------------
+* DC servos
+* ------------------------------------------------------------------------------
+Vtarget  target   0   0
+Esp      servo_p  0   vol='v(vcmi) + 0.5*(v(outp) - v(outn) - v(target))'
+Esn      servo_n  0   vol='v(vcmi) - 0.5*(v(outp) - v(outn) - v(target))'
+Lsp      servo_p  sump 1e15
+Lsn      servo_n  sumn 1e15
+Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+Lcm      servo_cm xdut.cmc 1e15
+
+* The load integrator gets the same DC help so that it idles biased.
+Elp      load_p   0   vol='v(vcmi) + 0.5*(v(a2p) - v(a2n))'
+Eln      load_n   0   vol='v(vcmi) - 0.5*(v(a2p) - v(a2n))'
+Llp      load_p   xload.sump 1e15
+Lln      load_n   xload.sumn 1e15
+Elcm     load_cm  0   vol='v(xload.cmref) + 0.5*(v(a2p) + v(a2n)) - v(vcm)'
+Llcm     load_cm  xload.cmc 1e15
+
+.control
+set num_threads=1
+save outp outn vcm vdd vprobep#branch vproben#branch
+
+* ------------------------------------------------------------------------------
+* Operating point: current-source headroom and output quiescent current
+* ------------------------------------------------------------------------------
+op
+let h_tail  = abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_sink  = abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let h_top   = abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_topcm = abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_vfn   = abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_vfp   = abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vdsat])
+let iq_ua   = 1e6 * abs(@m.xdut.x1.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
+echo "headroom_tail_v = $&h_tail"
+echo "headroom_sink_v = $&h_sink"
+echo "headroom_top_v = $&h_top"
+echo "headroom_top_cmfb_v = $&h_topcm"
+echo "headroom_vfn_source_v = $&h_vfn"
+echo "headroom_vfp_sink_v = $&h_vfp"
+let headroom = min(min(min(h_tail, h_sink), min(h_top, h_topcm)), min(h_vfn, h_vfp))
+echo "headroom_v = $&headroom"
+echo "output_iq_ua = $&iq_ua"
+let outcm_mv = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcm))
+echo "outcm_error_mv = $&outcm_mv"
+let vsup = v(vdd)
+set supply = $&vsup
+destroy all
+let gain_worst = 1000
+let pm_worst = 1000
+let cm_pm_worst = 1000
+
+* ------------------------------------------------------------------------------
+* Both phases, three output levels, DM and CM probes
+* ------------------------------------------------------------------------------
+foreach phase 1 2
+  if $phase = 2
+    alter vp1 dc = 0
+    alter vp1b dc = $supply
+    alter vp1e dc = 0
+    alter vp1eb dc = $supply
+    alter vp2 dc = $supply
+    alter vp2b dc = 0
+    alter vlatch dc = $supply
+  end
+  foreach level -0.4 0 0.4
+    alter vtarget dc = $level
+    foreach sgn -1 1
+      if $sgn < 0
+        set mode = dm
+        set aphase = 180
+      else
+        set mode = cm
+        set aphase = 0
+      end
+
+      alter vprobep acmag = 1
+      alter vproben acmag = 1
+      alter vproben acphase = $aphase
+      alter iprobep acmag = 0
+      alter iproben acmag = 0
+      ac dec 10 100 1e9
+      let vinj = (v(outp) + $sgn * v(outn)) / 2
+      let iinj = (i(vprobep) + $sgn * i(vproben)) / 2
+      set first = $curplot
+
+      alter vprobep acmag = 0
+      alter vproben acmag = 0
+      alter iprobep acmag = 1
+      alter iproben acmag = 1
+      alter iproben acphase = $aphase
+      ac dec 10 100 1e9
+      let v2 = (v(outp) + $sgn * v(outn)) / 2
+      let i2 = (i(vprobep) + $sgn * i(vproben)) / 2
+      let v1 = {$first}.vinj
+      let i1 = {$first}.iinj
+      let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) - v1 - i2))
+      let loop_db = vdb(loop)
+      let loop_ph = 180 / pi * cph(loop)
+      let loop_ph = loop_ph - loop_ph[0]
+      meas ac gain find loop_db at=100
+      meas ac ugf when loop_db=0 fall=1
+      meas ac phase find loop_ph at=ugf
+      let margin = 180 + phase
+      echo "phase $phase level $level $mode: gain $&gain dB, crossing $&ugf Hz, margin $&margin deg"
+      if $sgn < 0
+        let gain_worst = min(gain_worst, gain)
+        let pm_worst = min(pm_worst, margin)
+      else
+        let cm_pm_worst = min(cm_pm_worst, margin)
+      end
+      alter iprobep acmag = 0
+      alter iproben acmag = 0
+      alter iproben acphase = 0
+      alter vproben acphase = 0
+      destroy $first
+      destroy $curplot
+    end
+  end
+end
+
+echo "loop_gain_db = $&gain_worst"
+echo "phase_margin_deg = $&pm_worst"
+echo "cm_phase_margin_deg = $&cm_pm_worst"
+.endc
+.end

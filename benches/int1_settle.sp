@@ -1,0 +1,98 @@
+int1_settle -- first-integrator settling of the channel swap step
+* ==============================================================================
+* int1_settle.sp -- clocked int1, 0.8 V channel swap step
+* ==============================================================================
+* Clock 0 runs on whatever the clkgen flip-flops start in, so clocks 1 and 2
+* reset both CI pairs. Clocks 3 to 6 then integrate a 0.2 V input with forced
+* decisions, 0.2 V per clock (CI_Q to -0.4 V, CI_I to +0.4 V). Clock 7 selects
+* CI_Q again, so int1 steps by 0.8 V in its phase 1, timed from the CLK edge.
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+Vdd      vdd      0   {vdd}
+Vss      vss      0   0
+Vvcm     vcm_s    0   0.9
+Rvcm     vcm_s    vcm 10
+Cvcm     vcm      0   100p
+Vvcmi    vcmi_s   0   0.55
+Rvcmi    vcmi_s   vcmi 10
+Cvcmi    vcmi     0   100p
+Vrefp    refp_s   0   1.3
+Rrefp    refp_s   refp 10
+Crefp    refp     0   100p
+Vrefn    refn_s   0   0.5
+Rrefn    refn_s   refn 10
+Crefn    refn     0   100p
+Ibias1   vdd      ibias1 10u
+Ibias2   vdd      ibias2 10u
+
+* ------------------------------------------------------------------------------
+* Input: 0.2 V differential around VCM through 100 ohm
+* ------------------------------------------------------------------------------
+Vifp     ifp_s    0   1.0
+Rifp     ifp_s    ifp 100
+Vifn     ifn_s    0   0.8
+Rifn     ifn_s    ifn 100
+
+* ------------------------------------------------------------------------------
+* Clock and controls
+* ------------------------------------------------------------------------------
+* CLK rise n at 10 ns + n x 125 ns. Each control is set 1 ns after rise n
+* for clock n+1, as the logic bridges drive it.
+Vclk     clk_s    0   PULSE(0 {vdd} 10n 0.5n 0.5n 62n 125n)
+Rclk     clk_s    clk 50
+Vsel_d   sel_d_s  0   PWL(0 {vdd} 11n {vdd} 12n 0 136n 0 137n {vdd} 261n {vdd} 262n 0
++                         386n 0 387n {vdd} 511n {vdd} 512n 0 636n 0 637n {vdd}
++                         761n {vdd} 762n 0 886n 0 887n {vdd})
+Rsel_d   sel_d_s  sel_d 100
+Vrst_d   rst_d_s  0   PWL(0 0 11n 0 12n {vdd} 261n {vdd} 262n 0)
+Rrst_d   rst_d_s  rst_d 100
+Vswap_d  swap_d_s 0   PWL(0 0 261n 0 262n {vdd} 386n {vdd} 387n 0 511n 0 512n {vdd}
++                         636n {vdd} 637n 0 761n 0 762n {vdd})
+Rswap_d  swap_d_s swap_d 100
+Vfirst_d first_d  0   0
+Xclk     clk sel_d swap_d rst_d first_d p1 p1b p1e p1eb p2 p2b latch sel selb
++        swap swapb rst first vdd vss clkgen
+
+* Forced decisions, changed in phase 1 while the DAC plates sit at VCM.
+* q = 1 on clocks 3 and 5, q = 0 on clocks 4 and 6.
+Vq       q_s      0   PWL(0 0 415n 0 416n {vdd} 540n {vdd} 541n 0 665n 0 666n {vdd}
++                         790n {vdd} 791n 0)
+Rq       q_s      q   100
+Eqb      qb_s     0   vol='v(vdd) - v(q_s)'
+Rqb      qb_s     qb  100
+
+* ------------------------------------------------------------------------------
+* Sampler, DAC, first integrator and its loads
+* ------------------------------------------------------------------------------
+Xsh      ifp ifn sump sumn p1 p1b p1e p1eb p2 p2b swap swapb vcm vcmi vdd vss sh
+Xdac     sump sumn q qb p1 p2 refp refn vcm vcmi vdd vss dac
+Xdut     sump sumn outp outn outp outn p1 p2 sel selb rst vcm vcmi ibias1 vdd vss int1
+Xint2    outp outn u2p u2n u2p u2n p1 p2 sel selb rst vcm vcmi ibias2 vdd vss int2
+Xcomp    outp outn u2p u2n latch first qc qbc vdd vss comp
+
+.control
+set num_threads=1
+save clk outp outn
+tran 0.2n 950n 0 0.5n
+
+* ------------------------------------------------------------------------------
+* Settling of clock 7, band 0.1 % of the step
+* ------------------------------------------------------------------------------
+let u1 = v(outp) - v(outn)
+let vhalf = vecmax(v(clk)) / 2
+meas tran t_edge when v(clk)=vhalf rise=8
+meas tran t_fall when v(clk)=vhalf fall=8
+meas tran u1_start find u1 at=t_edge
+let t_end = t_fall - 0.5e-9
+meas tran u1_final find u1 at=t_end
+let step_v = u1_final - u1_start
+let band = 1e-3 * abs(step_v)
+let error = abs(u1 - u1_final)
+meas tran t_settled when error=band cross=last from=t_edge to=t_end
+let settle_ns = 1e9 * (t_settled - t_edge)
+echo "step_v = $&step_v"
+echo "settle_ns = $&settle_ns"
+.endc
+.end
