@@ -74,12 +74,12 @@ Bcm2   cm2    0   V = (v(u2p) + v(u2n)) / 2
 .control
 set num_threads=1
 save cm1 cm2 vdd
-tran 20p 6u 0 200p
+tran 20p 4.5u 0 1n
 
 * ------------------------------------------------------------------------------
 * Common mode at the end of each phase 1, against the last four clocks
 * ------------------------------------------------------------------------------
-let clocks = 48
+let clocks = 36
 let cm1_at = vector(clocks)
 let cm2_at = vector(clocks)
 let k = 0

@@ -27,7 +27,7 @@ foreach configuration $configurations {
     }
     puts [format "=== %s took %.1f minutes" $name [expr {([clock seconds] - $started) / 60.0}]]
 
-    # Minutes of each check, and of each bench where the report gives them
+    # Minutes of each check from the report
     set report [file join build signoff $name report.json]
     if {![file readable $report]} {
         puts stderr "signoff.tcl: no report for $name"
@@ -37,8 +37,28 @@ foreach configuration $configurations {
     set data [json::json2dict [read [set fd [open $report]]][close $fd]]
     dict for {check body} [dict get $data checks] {
         if {[dict exists $body seconds]} {
-            puts [format "    %-10s %6.1f min" $check [expr {[dict get $body seconds] / 60.0}]]
+            puts [format "    check %-12s %6.1f min" $check [expr {[dict get $body seconds] / 60.0}]]
         }
+    }
+
+    # Minutes of each bench, from the first and last file times of each run folder
+    foreach bench [lsort [glob -nocomplain -type d -directory [file join build signoff $name spec] *]] {
+        set longest 0
+        set total 0
+        set runs 0
+        foreach run [glob -nocomplain -type d -directory $bench *] {
+            set times {}
+            foreach file [glob -nocomplain -directory $run *] {
+                lappend times [file mtime $file]
+            }
+            lappend times [file mtime $run]
+            set span [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
+            set longest [expr {max($longest, $span)}]
+            incr total $span
+            incr runs
+        }
+        puts [format "    bench %-12s %2d runs, longest %5.1f min, total %6.1f min" \
+            [file tail $bench] $runs [expr {$longest / 60.0}] [expr {$total / 60.0}]]
     }
 }
 
