@@ -1,10 +1,11 @@
 * ==============================================================================
 * slow.sp -- whole modulator, slow mode, one tone, code error and power
 * ==============================================================================
-* 0.795 FS at 220 deg, phased for samples that start at 1449.3 ns (CLK's
-* falling edge of clock 0 plus the p1e delay measured at typical).
+* 0.795 FS at 220 deg, phased for samples that start at 1448.1 ns (CLK's
+* falling edge of clock 0, plus the p1e delay, less the tracking lag, both
+* measured by the tones bench at typical).
 .include ../spice/modulator.spice
-.param fast=0 amp=0.636 phase=346.5 release=1.02u
+.param fast=0 amp=0.636 phase=347.3 release=1.02u
 .include stimulus.spice
 .model spoqi_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spoqi_cosim"]
 
