@@ -1,11 +1,11 @@
 * ==============================================================================
 * slow.sp -- whole modulator, slow mode, one tone, code error and power
 * ==============================================================================
-* 0.795 FS at 220 deg, phased for samples that start at 1448.1 ns (CLK's
+* 0.795 FS at 220 deg, phased for samples that start at 948.1 ns (CLK's
 * falling edge of clock 0, plus the p1e delay, less the tracking lag, both
 * measured by the tones bench at typical).
 .include ../spice/modulator.spice
-.param fast=0 amp=0.636 phase=347.3 release=1.02u
+.param fast=0 amp=0.636 phase=347.3 release=0.52u
 .include stimulus.spice
 .model spoqi_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spoqi_cosim"]
 
@@ -17,15 +17,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 0.1n 17.5u 0 0.5n
+tran 0.1n 17u 0 2n
 wrdata wave.txt v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
 + v(xmod.xsh.top_p) v(xmod.xsh.top_n)
 
 * Supply and reference power over the conversion
 let supply = -v(vdd) * i(Vdd)
 let references = -(1.3 * i(Vrefp) + 0.5 * i(Vrefn) + 0.9 * i(Vvcm) + 0.55 * i(Vvcmi))
-meas tran supply_w avg supply from=1.385u to=17.385u
-meas tran references_w avg references from=1.385u to=17.385u
+meas tran supply_w avg supply from=0.885u to=16.885u
+meas tran references_w avg references from=0.885u to=16.885u
 let power_mw = supply_w * 1e3
 let reference_mw = references_w * 1e3
 echo "power_mw = $&power_mw"

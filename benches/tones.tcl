@@ -24,15 +24,16 @@ set tones     {2.5 137 267.5}
 set amplitude [expr {0.795 * 0.8}]
 set frequency 2e6
 set m         32
-set release   1.02e-6
-set stop      9.5e-6
+set release   0.52e-6
+set stop      9.0e-6
 
 # Clock 0 of the first conversion starts at the third rising edge after
-# release (10 ns + 11 x 125 ns). Its sample is taken when p1e falls, some
-# nanoseconds after CLK's falling edge at 1447.75 ns; a short run measures that
-# delay at this corner so that the tones land on their planned phases.
+# release (10 ns + 7 x 125 ns). Its sample is taken when p1e falls, some
+# nanoseconds after CLK's falling edge at 947.75 ns; a short run with rst_n
+# held low measures that delay at this corner so that the tones land on their
+# planned phases.
 set clock_fall 72.75e-9
-set first_fall 1447.75e-9
+set first_fall 947.75e-9
 
 # Cs plates inside sh, sampling side then summing side, p then n
 set plates {xmod.xsh.sample_p xmod.xsh.sample_n xmod.xsh.top_p xmod.xsh.top_n}
@@ -96,8 +97,8 @@ set align [file join $dir align]
 file mkdir $align
 set probe_phase 90.0
 write_deck [file join $align align.sp] "sampling instant" \
-    "fast=1 amp=$amplitude phase=$probe_phase release=$release" \
-    [list "tran 0.1n 0.8u 0 0.5n" "wrdata wave.txt [join $saved]"]
+    "fast=1 amp=$amplitude phase=$probe_phase release=1.02e-6" \
+    [list "tran 0.1n 0.8u 0 2n" "wrdata wave.txt [join $saved]"]
 finish_run $align [start_run $align align.sp] "the sampling-instant run"
 
 # While rst_n is low swap stays 0, so every held sample is the EMF itself,
@@ -151,7 +152,7 @@ foreach degrees $tones {
     file mkdir $run
     write_deck [file join $run tone.sp] "tone $degrees deg, fast mode" \
         "fast=1 amp=$amplitude phase=[sine_phase $degrees] release=$release" \
-        [list "tran 0.1n $stop 0 0.5n" "wrdata wave.txt [join $saved]"]
+        [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join $saved]"]
     set pipe [start_run $run tone.sp]
     lappend runs $degrees $run $pipe
     incr index

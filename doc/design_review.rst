@@ -62,7 +62,9 @@ list of the sign-off configuration.
      - The logic computes its controls one clock ahead, clkgen registers them on
        p2's falling edge, and the CI select is break-before-make.
      - clkgen_timing bench (every control edge inside the gap, break-before-make
-       time); tones at four corners.
+       time); tones at four corners. The int1 hold run (I and Q at +-0.3 V,
+       zero input, 64 clocks, drift under 0.1 LSB) is not built yet and is on
+       the pending list.
    * - L3
      - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
        overdrive, so its Ron reaches tens of kilohms.
@@ -98,12 +100,14 @@ list of the sign-off configuration.
      - Excluding DC from SNDR hides an untrimmed offset.
      - minor
      - Only the image bin is excluded.
-     - Pending with the model.
+     - Not built yet: the SNDR measurement comes with the model and is on the
+       pending list.
    * - B5
      - 20 pF of MIM in 0.25 pF units with a dummy ring needs about 0.02 mm2.
      - minor
      - MIM budget of 0.02 mm2.
-     - Pending with the int1 layout.
+     - Not built yet: the area comes from the int1 layout, which is on the
+       pending list.
    * - R1
      - The logic changes sel_d, swap_d, rst_d and first_d just after CLK rises,
        on the edge that also makes p2 fall and clocks clkgen's flip-flops, so a
