@@ -85,6 +85,10 @@ Lln      load_n   xload.sumn 1e15
 Elcm     load_cm  0   vol='v(xload.cmref) + 0.5*(v(a2p) + v(a2n)) - v(vcm)'
 Llcm     load_cm  xload.cmc 1e15
 
+* The 1e15 H servos leave the operating point weakly held; at ss_cold the
+* Newton search lost one of the six set-ups without a shunt to ground.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save outp outn vcm vdd vprobep#branch vproben#branch

@@ -59,6 +59,10 @@ Lsn      servo_n  xdut.sumn 1e15
 Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 Lcm      servo_cm xdut.cmc 1e15
 
+* The 1e15 H servos leave the operating point weakly held; at ss_cold the
+* Newton search lost one of the six set-ups without a shunt to ground.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save outp outn vcm vdd vprobep#branch vproben#branch
