@@ -49,7 +49,22 @@ clock. Loosening reltol to 2e-3 saved a quarter of the iterations but moves the
 convergence tolerance of a 1 V node to 2 mV, close to a slow-mode LSB, so it
 was not taken. The start-up bench was cut from 6 us to 4.5 us with a 1 ns
 step limit in place of 0.2 ns, which still leaves more than 16 settled clocks
-at every corner. The remaining cure is fewer devices, chiefly in clkgen.
+at every corner. The tones and slow runs now release rst_n at 0.52 us instead
+of 1.02 us and take a 2 ns step limit in place of 0.5 ns. The first clean-clone
+run still ran the spec check for 73 minutes on 8 cores, and its first attempt
+timed out, because the benches' 30-minute limits had been set for an idle
+machine while twelve tone runs shared eight cores. The remaining cure is fewer
+devices, chiefly in clkgen, and it is still open.
+
+1.5 Loop-bench operating point at ss_cold
+-----------------------------------------
+
+At ss_cold the int1 loop bench lost the operating point of one of its six
+set-ups (phase 2, 0 V output, differential): dynamic and true gmin stepping and
+source stepping all failed, and the run gave no figure. The 1e15 H servos hold
+the operating point only weakly. A 1e12 ohm shunt from every node to ground
+(rshunt) lets every set-up converge at every corner. It moves the phase margins
+by under 2 degrees, downwards, and the loop gains by under 0.01 dB.
 
 2 Integrators
 =============
