@@ -113,9 +113,8 @@ The modulator subcircuit has the following ports.
 | ibias1, ibias2 | in | 10 uA into each integrator |
 | vdd, vss | supply | 1.7 to 1.95 V |
 
-The codes leave the sequencer spoqi_seq, whose ports are listed below. The
-input named `bit` in the plan is `bit_in`, since `bit` is a SystemVerilog
-keyword.
+The codes leave the sequencer spoqi_seq, whose ports are listed below. Its
+comparator input is named `bit_in`, since `bit` is a SystemVerilog keyword.
 
 | Port | Direction | Description |
 |---|---|---|
