@@ -3,7 +3,11 @@ SPOQI design notes
 ===================
 
 Each entry is a design failure met while building the modulator, with its cause
-and its fix.
+and its fix. Every figure here is from the schematic netlists. Unless an entry
+names another run, it comes from `signoff sim signoff/spoqi.toml BENCH` of the
+block's own bench at the corner given. The exceptions are the sweeps of bare
+devices and the operating points of an OTA alone, which were scratch runs and
+are not in the repository.
 
 1 Architecture and benches
 ==========================
