@@ -4,7 +4,7 @@
 CELLS   := sh int1 int2 comp dac clkgen
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 
-.PHONY: all netlist cosim test tones signoff clean
+.PHONY: all netlist cosim test tones signoff tone-scan crossed clean
 
 all: netlist cosim
 
@@ -35,6 +35,16 @@ tones: all
 
 signoff: all
 	tclsh scripts/signoff.tcl
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+tone-scan:
+	tclsh scripts/tone_scan.tcl 32 1.5
+	tclsh scripts/tone_scan.tcl 64 0.4
+
+crossed: all
+	tclsh scripts/crossed.tcl
 
 clean:
 	rm -rf build

@@ -1,16 +1,20 @@
 * ==============================================================================
 * slow.sp -- whole modulator, slow mode, one tone, code error and power
 * ==============================================================================
-* 0.795 FS at 220 deg, phased for samples that start at 948.1 ns (CLK's
+* 0.78 FS at 135 deg, phased for samples that start at 948.1 ns (CLK's
 * falling edge of clock 0, plus the p1e delay, less the tracking lag, both
-* measured by the tones bench at typical).
+* measured by the tones bench at typical). Its decisions keep 2 mV from a tie
+* when each held sample moves by up to 0.4 mV (scripts/tone_scan.tcl).
 .include ../spice/modulator.spice
-.param fast=0 amp=0.636 phase=347.3 release=0.52u
+.param fast=0 amp=0.624 phase=262.4 release=0.52u
 .include stimulus.spice
 .model spoqi_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spoqi_cosim"]
 
 .save v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
 + v(xmod.xsh.top_p) v(xmod.xsh.top_n) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
+
+* KLU takes about 1.6 times less CPU than the default solver here
+.options klu
 
 .control
 set num_threads=1
@@ -30,5 +34,6 @@ let power_mw = supply_w * 1e3
 let reference_mw = references_w * 1e3
 echo "power_mw = $&power_mw"
 echo "reference_power_mw = $&reference_mw"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

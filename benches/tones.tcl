@@ -19,8 +19,9 @@ set dir [file normalize $env(SIGNOFF_DIR)]
 # ------------------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------------------
-# 0.795 FS at these phases keeps every decision after the first 4.8 mV from a tie.
-set tones     {2.5 137 267.5}
+# 0.795 FS at these phases keeps every decision after the first 3.2 mV from a
+# tie when each held sample moves by up to 1.5 mV (scripts/tone_scan.tcl).
+set tones     {27 153 297}
 set amplitude [expr {0.795 * 0.8}]
 set frequency 2e6
 set m         32
@@ -59,6 +60,7 @@ proc write_deck {path title params control} {
     puts $fd ".include [file join $root spice modulator.spice]"
     puts $fd ".param $params"
     puts $fd ".include [file join $root benches stimulus.spice]"
+    puts $fd ".options klu"
     puts $fd ".model spoqi_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]"
     puts $fd ".save [join $saved]"
     puts $fd ".control"
@@ -67,6 +69,7 @@ proc write_deck {path title params control} {
     puts $fd "set wr_vecnames"
     puts $fd "option numdgt=9"
     puts $fd [join $control \n]
+    puts $fd "shell tclsh [file join $root scripts cpu_time.tcl]"
     puts $fd "quit"
     puts $fd ".endc"
     puts $fd ".end"

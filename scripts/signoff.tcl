@@ -1,5 +1,5 @@
 # ==============================================================================
-# signoff.tcl -- run every sign-off configuration and print what stays open
+# signoff.tcl -- run every sign-off configuration, CPU time and open items
 # ==============================================================================
 package require json
 
@@ -16,16 +16,78 @@ if {[llength $configurations] == 0} {
     puts stderr "signoff.tcl: no configuration in signoff/"
     exit 1
 }
+if {![file executable /usr/bin/time]} {
+    puts stderr "signoff.tcl: /usr/bin/time is missing, so no CPU time can be taken"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# CPU seconds of every ngspice run below a folder, by bench
+# ------------------------------------------------------------------------------
+# Each deck leaves ngspice_cpu.txt in its run folder. The bench is the folder
+# below spec/, and runs inside a planted fault's copy count under "fault".
+proc ngspice_cpu {folder} {
+    set seconds {}
+    set missing 0
+    foreach path [split [exec find $folder -name ngspice_cpu.txt] \n] {
+        if {$path eq ""} {
+            continue
+        }
+        set parts [file split [string range $path [string length $folder] end]]
+        set index [lsearch $parts spec]
+        if {$index < 0} {
+            set bench other
+        } else {
+            set bench [lindex $parts [expr {$index + 1}]]
+        }
+        if {[lsearch $parts faults] >= 0} {
+            set bench "fault $bench"
+        }
+        set text [read [set fd [open $path]]][close $fd]
+        set lines [regexp -all -inline -line {^ngspice_cpu_s = ([0-9.]+)$} $text]
+        if {[llength $lines] == 0} {
+            puts stderr "signoff.tcl: no CPU time in $path"
+            incr missing
+            continue
+        }
+        foreach {line value} $lines {
+            dict incr seconds $bench 0
+            dict set seconds $bench [expr {[dict get $seconds $bench] + $value}]
+        }
+    }
+    return [list $seconds $missing]
+}
 
 set failed 0
+set total_cpu 0.0
 foreach configuration $configurations {
     set name [file rootname [file tail $configuration]]
     puts "=== signoff run $configuration"
     set started [clock seconds]
-    if {[catch {exec signoff run $configuration >@stdout 2>@stderr}]} {
+    set times [file join build signoff $name.time]
+    file mkdir [file dirname $times]
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $times signoff run $configuration >@stdout 2>@stderr}]} {
         set failed 1
     }
-    puts [format "=== %s took %.1f minutes" $name [expr {([clock seconds] - $started) / 60.0}]]
+    set wall [expr {([clock seconds] - $started) / 60.0}]
+
+    # Process time of signoff and every run it waited for
+    set cpu ""
+    if {[file readable $times]} {
+        set text [read [set fd [open $times]]][close $fd]
+        regexp {([0-9.]+) ([0-9.]+)\s*$} $text -> user system
+        if {[info exists user]} {
+            set cpu [expr {($user + $system) / 60.0}]
+            unset user system
+        }
+    }
+    if {$cpu eq ""} {
+        puts stderr "signoff.tcl: no process time for $name"
+        set failed 1
+        set cpu 0.0
+    }
+    set total_cpu [expr {$total_cpu + $cpu}]
+    puts [format "=== %s took %.1f minutes and %.1f CPU minutes" $name $wall $cpu]
 
     # Minutes of each check from the report
     set report [file join build signoff $name report.json]
@@ -41,26 +103,20 @@ foreach configuration $configurations {
         }
     }
 
-    # Minutes of each bench, from the first and last file times of each run folder
-    foreach bench [lsort [glob -nocomplain -type d -directory [file join build signoff $name spec] *]] {
-        set longest 0
-        set total 0
-        set runs 0
-        foreach run [glob -nocomplain -type d -directory $bench *] {
-            set times {}
-            foreach file [glob -nocomplain -directory $run *] {
-                lappend times [file mtime $file]
-            }
-            lappend times [file mtime $run]
-            set span [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
-            set longest [expr {max($longest, $span)}]
-            incr total $span
-            incr runs
-        }
-        puts [format "    bench %-12s %2d runs, longest %5.1f min, total %6.1f min" \
-            [file tail $bench] $runs [expr {$longest / 60.0}] [expr {$total / 60.0}]]
+    # ngspice's own CPU minutes of each bench, over its corners and samples
+    lassign [ngspice_cpu [file join build signoff $name]] seconds missing
+    if {$missing > 0} {
+        set failed 1
     }
+    set bench_sum 0.0
+    foreach bench [lsort [dict keys $seconds]] {
+        set minutes [expr {[dict get $seconds $bench] / 60.0}]
+        set bench_sum [expr {$bench_sum + $minutes}]
+        puts [format "    bench %-20s %7.1f CPU min" $bench $minutes]
+    }
+    puts [format "    bench %-20s %7.1f CPU min" "(sum)" $bench_sum]
 }
+puts [format "=== all configurations: %.1f CPU minutes (budget 200)" $total_cpu]
 
 puts "=== signoff/pending"
 if {[file readable signoff/pending]} {
