@@ -77,7 +77,7 @@ Xcomp    outp outn u2p u2n latch first qc qbc vdd vss comp
 
 .control
 set num_threads=1
-save clk outp outn
+save clk outp outn sump sumn
 tran 0.2n 950n 0 0.5n
 
 * ------------------------------------------------------------------------------
@@ -88,6 +88,10 @@ let vhalf = vecmax(v(clk)) / 2
 meas tran t_edge when v(clk)=vhalf rise=8
 meas tran t_fall when v(clk)=vhalf fall=8
 meas tran u1_start find u1 at=t_edge
+let out_cm = (v(outp) + v(outn)) / 2
+let sum_cm = (v(sump) + v(sumn)) / 2
+meas tran out_cm_v find out_cm at=t_edge
+meas tran sum_cm_v find sum_cm at=t_edge
 let t_end = t_fall - 0.5e-9
 meas tran u1_final find u1 at=t_end
 let step_v = u1_final - u1_start

@@ -12,6 +12,7 @@
 
 .save v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
 + v(xmod.xsh.top_p) v(xmod.xsh.top_n) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
++ v(xmod.u1p) v(xmod.u1n) v(xmod.sump) v(xmod.sumn) v(xmod.u2p) v(xmod.u2n)
 
 * KLU takes about 1.6 times less CPU than the default solver here
 .options klu
@@ -23,7 +24,8 @@ set wr_vecnames
 option numdgt=9
 tran 0.1n 17u 0 2n
 wrdata wave.txt v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
-+ v(xmod.xsh.top_p) v(xmod.xsh.top_n)
++ v(xmod.xsh.top_p) v(xmod.xsh.top_n) v(xmod.u1p) v(xmod.u1n) v(xmod.sump) v(xmod.sumn)
++ v(xmod.u2p) v(xmod.u2n)
 
 * Supply and reference power over the conversion
 let supply = -v(vdd) * i(Vdd)

@@ -30,7 +30,8 @@ set signals {v(xmod.p1e) v(xmod.p1) v(xmod.xsh.sample_p) v(xmod.xsh.sample_n)
     v(xmod.xsh.top_p) v(xmod.xsh.top_n)}
 if {[catch {
     set result [measure::from_run $dir $signals [expr {$env(SIGNOFF_VDD) / 2.0}] 64 \
-        [list measure::sine_emf $amplitude 2e6 $phase]]
+        [list measure::sine_emf $amplitude 2e6 $phase] \
+        {u1 v(xmod.u1p) v(xmod.u1n) sum v(xmod.sump) v(xmod.sumn) u2 v(xmod.u2p) v(xmod.u2n)}]
 } message]} {
     fail $message
 }

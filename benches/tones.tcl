@@ -52,7 +52,7 @@ if {[catch {exec iverilog -g2012 -o $image \
 # Sampling instant at this corner
 # ------------------------------------------------------------------------------
 proc write_deck {path title params control} {
-    global env root image saved
+    global env root image saved cm_nodes
     set fd [open $path w]
     puts $fd "* $title"
     puts $fd ".include $env(SIGNOFF_HEADER)"
@@ -62,7 +62,7 @@ proc write_deck {path title params control} {
     puts $fd ".include [file join $root benches stimulus.spice]"
     puts $fd ".options klu"
     puts $fd ".model spoqi_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]"
-    puts $fd ".save [join $saved]"
+    puts $fd ".save [join [concat $saved $cm_nodes]]"
     puts $fd ".control"
     puts $fd "set num_threads=1"
     puts $fd "set wr_singlescale"
@@ -93,6 +93,17 @@ proc finish_run {folder pipe label} {
 set saved [list v(xmod.p1e) v(xmod.p1)]
 foreach plate $plates {
     lappend saved v($plate)
+}
+
+# Common modes read at the first sample of the conversion
+set pairs {
+    u1  v(xmod.u1p)  v(xmod.u1n)
+    sum v(xmod.sump) v(xmod.sumn)
+    u2  v(xmod.u2p)  v(xmod.u2n)
+}
+set cm_nodes {}
+foreach {label positive negative} $pairs {
+    lappend cm_nodes $positive $negative
 }
 
 
@@ -155,7 +166,7 @@ foreach degrees $tones {
     file mkdir $run
     write_deck [file join $run tone.sp] "tone $degrees deg, fast mode" \
         "fast=1 amp=$amplitude phase=[sine_phase $degrees] release=$release" \
-        [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join $saved]"]
+        [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join [concat $saved $cm_nodes]]"]
     set pipe [start_run $run tone.sp]
     lappend runs $degrees $run $pipe
     incr index
@@ -171,7 +182,7 @@ foreach {degrees run pipe} $runs {
 foreach {degrees run pipe} $runs {
     set emf [list measure::sine_emf $amplitude $frequency [sine_phase $degrees]]
     if {[catch {
-        set result [measure::from_run $run $saved [expr {$env(SIGNOFF_VDD) / 2.0}] $m $emf]
+        set result [measure::from_run $run $saved [expr {$env(SIGNOFF_VDD) / 2.0}] $m $emf $pairs]
     } message]} {
         fail "$degrees deg: $message"
     }

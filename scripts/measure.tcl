@@ -280,24 +280,52 @@ proc measure::judge {conversion emf} {
 # ------------------------------------------------------------------------------
 # Everything one transient left in its folder
 # ------------------------------------------------------------------------------
-# signals: ngspice names of p1e, p1 and the four Cs plates, as saved
-proc measure::from_run {folder signals level m emf} {
-    set wave [read_table [file join $folder wave.txt] $signals]
+# signals: ngspice names of p1e, p1 and the four Cs plates, as saved. pairs:
+# label, positive and negative net of each common mode read at the first
+# sample of the conversion.
+proc measure::from_run {folder signals level m emf {pairs {}}} {
+    set names $signals
+    foreach {label positive negative} $pairs {
+        lappend names $positive $negative
+    }
+    set wave [read_table [file join $folder wave.txt] $names]
     lassign $signals p1e p1
     dict set wave p1e [dict get $wave $p1e]
     dict set wave p1 [dict get $wave $p1]
-    set conversion [conversion $wave [lrange $signals 2 end] $level $m \
+    set conversion [conversion $wave [lrange $signals 2 5] $level $m \
         [read_records [file join $folder clocks.txt] 3] \
         [read_records [file join $folder bits.txt] 4] \
         [read_records [file join $folder codes.txt] 3]]
-    return [judge $conversion $emf]
+    set result [judge $conversion $emf]
+    dict set result common_modes [common_modes $wave $pairs [lindex [dict get $conversion instants] 0]]
+    return $result
+}
+
+# Mean of each pair of nets at time t
+proc measure::common_modes {wave pairs t} {
+    set levels {}
+    set times [dict get $wave time]
+    foreach {label positive negative} $pairs {
+        set mean [expr {([value_at $times [dict get $wave $positive] $t] \
+            + [value_at $times [dict get $wave $negative] $t]) / 2.0}]
+        lappend levels $label $mean
+    }
+    return $levels
 }
 
 proc measure::describe {label result} {
-    return [format "%s: codes %s, ideal %s, from EMF %s, first bits %s, margin %.1f mV, sample error %.2f mV" \
+    set text [format "%s: codes %s, ideal %s, from EMF %s, first bits %s, margin %.1f mV, sample error %.2f mV" \
         $label [dict get $result codes] [dict get $result ideal_codes] [dict get $result emf_codes] \
         [dict get $result first_bits] [expr {1e3 * [dict get $result min_margin]}] \
         [expr {1e3 * [dict get $result sample_error]}]]
+    if {[dict exists $result common_modes] && [llength [dict get $result common_modes]]} {
+        set levels {}
+        foreach {name value} [dict get $result common_modes] {
+            lappend levels [format "%s %.3f V" $name $value]
+        }
+        append text ", at the first sample [join $levels {, }]"
+    }
+    return $text
 }
 
 # Worst of several results, printed as the bench's figures

@@ -172,3 +172,18 @@ test measure-skipped-clock {a conversion that skips a clock fails} -setup {
 } -returnCodes error -match glob -result {*clock 1 of the conversion reads as*}
 
 cleanupTests
+
+# ------------------------------------------------------------------------------
+# Common modes at the first sample
+# ------------------------------------------------------------------------------
+test measure-common-modes {the mean of each pair at a time, pair by pair} -body {
+    set wave [dict create time {0 1 2} a {1.0 1.2 1.4} b {0.6 0.6 0.6} c {0.5 0.5 0.5} d {0.7 0.9 1.1}]
+    set levels [measure::common_modes $wave {first a b second c d} 1.5]
+    list [lindex $levels 0] [format %.3f [lindex $levels 1]] [lindex $levels 2] [format %.3f [lindex $levels 3]]
+} -result {first 0.950 second 0.750}
+
+test measure-common-modes-missing {a pair whose net was not saved fails} -body {
+    set folder [file join [temporaryDirectory] spoqi_cm_missing]
+    write_run $folder {0.4 0.4 0.4 0.4} {1 1 0 1} {2 2}
+    measure::from_run $folder $signals 0.9 2 {constant_emf 0.4} {u1 v(u1p) v(u1n)}
+} -returnCodes error -match glob -result "*has no column v(u1p)*"
