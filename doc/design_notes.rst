@@ -70,6 +70,104 @@ the operating point only weakly. A 1e12 ohm shunt from every node to ground
 (rshunt) lets every set-up converge at every corner. It moves the phase margins
 by under 2 degrees, downwards, and the loop gains by under 0.01 dB.
 
+1.6 Sign-off run over its CPU budget
+------------------------------------
+
+A clean-clone CI run took 611 CPU minutes, three times the 200-minute budget,
+so a machine with two cores could not finish within CI's 120 minutes. Each
+lever below was measured on one 2.5 us whole-modulator transient at typical
+(20 clocks of fast mode, the same deck each time, in scratch runs). The Newton
+iterations and accepted time points come from ngspice's `rusage` and do not
+depend on the machine's load. CPU times do, so each is given against a
+reference run that was started alongside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Change
+     - Iterations
+     - Time points
+     - CPU
+     - Outcome
+   * - Default solver
+     - 65652
+     - 12432
+     - 410 s
+     - reference
+   * - KLU
+     - 65398
+     - 12422
+     - 350 s
+     - same states and bits, taken
+   * - KLU, 5 ns step limit in place of 2 ns
+     - 63307
+     - 11838
+     - 2 % less
+     - not taken, the step limit binds almost nowhere
+   * - KLU, itl4 = 40
+     - 65398
+     - 12422
+     - same
+     - no step was cut for want of convergence
+   * - KLU, trtol = 20
+     - 65398
+     - 12422
+     - same
+     - the truncation error does not set the steps
+   * - KLU, Gear integration
+     - 87440
+     - 17585
+     - 1.35 times more
+     - not taken
+   * - KLU, device bypass
+     - 64697
+     - 12326
+     - about 1.2 times less
+     - u1 moved by up to 0.9 mV and a decision flipped, not taken
+   * - KLU, reltol = 2e-3
+     - 52824
+     - 9529
+     - 1.25 times less
+     - not taken (see 1.4)
+   * - KLU, lighter clkgen (370 to 138 transistors)
+     - 55598
+     - 10798
+     - 1.8 times less
+     - taken
+
+KLU gained less here than the 1.64 of the review's slow-mode run, and it is kept
+in every transient deck and out of every .noise deck.
+
+About 90 % of the 620 time points of a clock fall in the 8 ns after each CLK
+edge, at 15 to 35 ps apart, while the clkgen gates, the comparator and the
+switches change state one after another. The settling parts of the two phases
+need only 2 to 3 points every 5 ns. The step count therefore follows the number
+of gates that switch in sequence after each edge, which is what the lighter
+clkgen cuts. The remaining cost is set by the clocks simulated, so the
+whole-circuit runs now start from a settled operating point with few clocks
+before the first conversion.
+
+1.7 Decision margins lost in the held samples
+---------------------------------------------
+
+The tones of 0.795 FS at 2.5, 137 and 267.5 degrees keep 5.1, 8.2 and 5.1 mV
+of decision margin when the exact I and Q values are converted, but only 1.3 to
+2.9 mV with the samples that the circuit held. An incremental converter's
+decisions depend on where its input lies within the code bin (3.03 mV wide in
+fast mode), and the held samples differ from the exact values by an offset of
+about a millivolt per channel from the sampler and the source timing. Shifting
+every sample of those tones by +-1.5 mV leaves 0.14 to 0.92 mV. The tones are
+now chosen by scripts/tone_scan.tcl for the smallest margin under such shifts
+(offsets per channel, offsets that follow the swap polarity, and seeded random
+errors, each up to 1.5 mV): 0.795 FS at 27, 153 and 297 degrees keep 19.9 mV
+with exact samples and 3.27 mV under every shift, the most that any fast-mode
+tone keeps. With the samples held at typical they kept 16.4 to 19.0 mV and the
+codes came within 1 LSB of the ideal (`signoff sim signoff/spoqi.toml tones
+--corner tt` on the first-landing circuit). The slow-mode tone is 0.78 FS at 135
+degrees, which keeps 2.06 mV under shifts of 0.4 mV (the old 220 degree tone
+kept 0.15 mV).
+
 2 Integrators
 =============
 
