@@ -65,11 +65,14 @@ C {devices/lab_pin.sym} 550 1000 0 0 {name=l43 lab=vcm_on}
 C {devices/lab_pin.sym} 550 1020 0 0 {name=l44 lab=vcm_onb}
 C {devices/lab_pin.sym} 850 1040 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 850 1060 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cd_p model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cd_p model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l47 lab=top_p}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l48 lab=ref_p}
 T {Cd, two 0.25 pF units as Cs} 1230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cd_n model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X}
+T {mult = MF, because the kit draws MIM mismatch by mult and ignores MF} 1230 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cd_n model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l49 lab=top_n}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l50 lab=ref_n}
 C {dac_nswitch.sym} 1600 0 0 0 {name=xbottom_p}

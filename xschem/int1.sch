@@ -49,11 +49,14 @@ C {devices/lab_pin.sym} 1560 120 0 1 {name=l36 lab=rs}
 C {devices/lab_pin.sym} 1560 140 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1560 160 0 1 {name=l38 lab=vss}
 T {CI_I pair} -100 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CIP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CIP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l39 lab=sip}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l40 lab=oip}
 T {CI_I, 2.5 pF per side} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 240 0 0 {name=CIN model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+T {mult = MF, because the kit draws MIM mismatch by mult and ignores MF} 40 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 240 0 0 {name=CIN model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 340 210 0 0 {name=l41 lab=sin}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l42 lab=oin}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 240 0 0 {name=MISP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -129,11 +132,13 @@ C {devices/lab_pin.sym} 1020 610 0 0 {name=l93 lab=sin}
 C {devices/lab_pin.sym} 1020 670 0 0 {name=l94 lab=vss}
 T {wire load estimate} 1060 580 0 0 0.2 0.2 {}
 T {CI_Q pair} -100 740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=CQP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=CQP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l95 lab=sqp}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l96 lab=oqp}
 T {CI_Q, 2.5 pF per side} 40 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 840 0 0 {name=CQN model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 840 0 0 {name=CQN model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l97 lab=sqn}
 C {devices/lab_pin.sym} 340 870 0 0 {name=l98 lab=oqn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 840 0 0 {name=MQSP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

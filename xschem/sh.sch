@@ -51,11 +51,14 @@ C {devices/lab_pin.sym} 550 600 0 0 {name=l33 lab=cross}
 C {devices/lab_pin.sym} 550 620 0 0 {name=l34 lab=cross_b}
 C {devices/lab_pin.sym} 850 640 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 850 660 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cs_p model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cs_p model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l37 lab=top_p}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l38 lab=sample_p}
 T {Cs, two 0.25 pF units} 1230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cs_n model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X}
+T {mult = MF, because the kit draws MIM mismatch by mult and ignores MF} 1230 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cs_n model=cap_mim_m3_1 W=11.03 L=11.03 MF=2 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l39 lab=top_n}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l40 lab=sample_n}
 C {sh_nswitch.sym} 1600 0 0 0 {name=xbottom_p}
