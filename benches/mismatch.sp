@@ -69,10 +69,24 @@ Xint1  sump sumn outp outn outp outn p1 p2 sel selb rst vcm vcmi ibias vdd vss i
 Cloadp outp    0  0.3p
 Cloadn outn    0  0.3p
 
-.save v(outp) v(outn)
+* ------------------------------------------------------------------------------
+* Settled common mode at the start
+* ------------------------------------------------------------------------------
+* The CMFB capacitors carry no DC charge, so the operating point leaves both
+* outputs near 0 V and the CMFB needs about 2 us of clocks to recover. The run
+* therefore starts with the outputs at VCM and cmc at the OTA's own cmref,
+* which is where the switched-capacitor CMFB settles.
+.param cmfb_start=0.7
+.ic v(outp)=0.9 v(outn)=0.9 v(xint1.cmc)={cmfb_start}
+
+.save v(outp) v(outn) v(xint1.cmref)
 
 .control
 set num_threads=1
+op
+let cmref = v(xint1.cmref)
+alterparam cmfb_start = $&cmref
+reset
 tran 0.05n 1575n 0 0.25n
 linearize v(outp) v(outn)
 let u1 = v(outp) - v(outn)

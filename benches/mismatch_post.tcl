@@ -151,6 +151,7 @@ proc mismatch::figures {table} {
     set offset_i [dict get $result offset_i_mv]
     set offset_q [dict get $result offset_q_mv]
     dict set result offset_mv [expr {abs($offset_q) > abs($offset_i) ? $offset_q : $offset_i}]
+    dict set result iq_offset_difference_mv [expr {abs($offset_q - $offset_i)}]
     set gain [expr {([dict get $result gain_i] + [dict get $result gain_q]) / 2.0}]
     dict set result gain_error_pct [expr {100.0 * ($gain - 1.0)}]
     return $result
@@ -165,7 +166,8 @@ proc mismatch::main {} {
         error "SIGNOFF_DIR is not set"
     }
     set result [figures [read_table [file join $env(SIGNOFF_DIR) mismatch.txt]]]
-    foreach name {offset_mv gain_error_pct offset_i_mv offset_q_mv reset_error_i_mv reset_error_q_mv} {
+    foreach name {offset_mv gain_error_pct offset_i_mv offset_q_mv iq_offset_difference_mv
+            reset_error_i_mv reset_error_q_mv} {
         puts [format "%s = %.6g" $name [dict get $result $name]]
     }
 }

@@ -53,8 +53,16 @@ test mismatch-offset {drift and reset error add with their signs} -body {
     lassign [run_post [file join $cases mismatch_offset]] status output
     # I: (-0.2 mV + 2 x 1 mV / 32) / 0.2 = -0.6875 mV, Q: 0.05 mV / 0.2 = 0.25 mV
     list $status [figure $output offset_i_mv] [figure $output offset_q_mv] \
-        [figure $output offset_mv] [figure $output reset_error_i_mv]
-} -result {0 -0.6875 0.25 -0.6875 1}
+        [figure $output offset_mv] [figure $output reset_error_i_mv] \
+        [figure $output iq_offset_difference_mv]
+} -result {0 -0.6875 0.25 -0.6875 1 0.9375}
+
+test mismatch-difference {the I and Q offset difference has no sign} -body {
+    set first [mismatch::figures [mismatch::parse [offset_table 0.3 -0.5]]]
+    set second [mismatch::figures [mismatch::parse [offset_table -0.5 0.3]]]
+    list [format %.4f [dict get $first iq_offset_difference_mv]] \
+        [format %.4f [dict get $second iq_offset_difference_mv]]
+} -result {0.8000 0.8000}
 
 test mismatch-worst-q {the larger channel offset is kept with its sign} -body {
     set result [mismatch::figures [mismatch::parse [offset_table 0.3 -0.5]]]

@@ -30,24 +30,26 @@ C {devices/lab_pin.sym} 880 -40 0 1 {name=l18 lab=cmc}
 C {devices/lab_pin.sym} 880 -20 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l20 lab=vss}
 C {int_ctrl.sym} 1460 40 0 0 {name=X3}
+C {devices/lab_pin.sym} 1560 -80 0 1 {name=lx1 lab=p1b}
+C {devices/lab_pin.sym} 1560 -60 0 1 {name=lx2 lab=p2b}
+C {devices/lab_pin.sym} 1560 -40 0 1 {name=lx3 lab=si}
+C {devices/lab_pin.sym} 1560 -20 0 1 {name=lx4 lab=oi}
+C {devices/lab_pin.sym} 1560 0 0 1 {name=lx5 lab=oib}
+C {devices/lab_pin.sym} 1560 20 0 1 {name=lx6 lab=sq}
+C {devices/lab_pin.sym} 1560 40 0 1 {name=lx7 lab=oq}
+C {devices/lab_pin.sym} 1560 60 0 1 {name=lx8 lab=oqb}
+C {devices/lab_pin.sym} 1560 80 0 1 {name=lx9 lab=ri}
+C {devices/lab_pin.sym} 1560 100 0 1 {name=lx10 lab=rib}
+C {devices/lab_pin.sym} 1560 120 0 1 {name=lx11 lab=rq}
+C {devices/lab_pin.sym} 1560 140 0 1 {name=lx12 lab=rqb}
+C {devices/lab_pin.sym} 1560 160 0 1 {name=lx13 lab=rs}
+C {devices/lab_pin.sym} 1560 180 0 1 {name=lx14 lab=vdd}
+C {devices/lab_pin.sym} 1560 200 0 1 {name=lx15 lab=vss}
 C {devices/lab_pin.sym} 1360 -80 0 0 {name=l21 lab=p1}
 C {devices/lab_pin.sym} 1360 -60 0 0 {name=l22 lab=p2}
 C {devices/lab_pin.sym} 1360 -40 0 0 {name=l23 lab=sel}
 C {devices/lab_pin.sym} 1360 -20 0 0 {name=l24 lab=selb}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l25 lab=rst}
-C {devices/lab_pin.sym} 1560 -80 0 1 {name=l26 lab=p1b}
-C {devices/lab_pin.sym} 1560 -60 0 1 {name=l27 lab=p2b}
-C {devices/lab_pin.sym} 1560 -40 0 1 {name=l28 lab=si}
-C {devices/lab_pin.sym} 1560 -20 0 1 {name=l29 lab=sib}
-C {devices/lab_pin.sym} 1560 0 0 1 {name=l30 lab=sq}
-C {devices/lab_pin.sym} 1560 20 0 1 {name=l31 lab=sqb}
-C {devices/lab_pin.sym} 1560 40 0 1 {name=l32 lab=ri}
-C {devices/lab_pin.sym} 1560 60 0 1 {name=l33 lab=rib}
-C {devices/lab_pin.sym} 1560 80 0 1 {name=l34 lab=rq}
-C {devices/lab_pin.sym} 1560 100 0 1 {name=l35 lab=rqb}
-C {devices/lab_pin.sym} 1560 120 0 1 {name=l36 lab=rs}
-C {devices/lab_pin.sym} 1560 140 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1560 160 0 1 {name=l38 lab=vss}
 T {CI_I pair} -100 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CIP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
@@ -72,23 +74,23 @@ C {devices/lab_pin.sym} 1040 270 0 1 {name=l49 lab=sin}
 C {devices/lab_pin.sym} 1040 240 0 1 {name=l50 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 240 0 0 {name=MIOPN L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 210 0 1 {name=l51 lab=oip}
-C {devices/lab_pin.sym} 1340 240 0 0 {name=l52 lab=si}
+C {devices/lab_pin.sym} 1340 240 0 0 {name=l52 lab=oi}
 C {devices/lab_pin.sym} 1380 270 0 1 {name=l53 lab=outp}
 C {devices/lab_pin.sym} 1380 240 0 1 {name=l54 lab=vss}
 T {LVT gate for 0.5 to 1.3 V} 1400 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 240 0 0 {name=MIOPP L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l55 lab=oip}
-C {devices/lab_pin.sym} 1680 240 0 0 {name=l56 lab=sib}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=l56 lab=oib}
 C {devices/lab_pin.sym} 1720 210 0 1 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 1720 240 0 1 {name=l58 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MIONN L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l59 lab=oin}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l60 lab=si}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l60 lab=oi}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l61 lab=outn}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 440 0 0 {name=MIONP L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 470 0 1 {name=l63 lab=oin}
-C {devices/lab_pin.sym} 320 440 0 0 {name=l64 lab=sib}
+C {devices/lab_pin.sym} 320 440 0 0 {name=l64 lab=oib}
 C {devices/lab_pin.sym} 360 410 0 1 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 360 440 0 1 {name=l66 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 440 0 0 {name=MIRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -154,23 +156,23 @@ C {devices/lab_pin.sym} 1040 870 0 1 {name=l105 lab=sqn}
 C {devices/lab_pin.sym} 1040 840 0 1 {name=l106 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 840 0 0 {name=MQOPN L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 810 0 1 {name=l107 lab=oqp}
-C {devices/lab_pin.sym} 1340 840 0 0 {name=l108 lab=sq}
+C {devices/lab_pin.sym} 1340 840 0 0 {name=l108 lab=oq}
 C {devices/lab_pin.sym} 1380 870 0 1 {name=l109 lab=outp}
 C {devices/lab_pin.sym} 1380 840 0 1 {name=l110 lab=vss}
 T {LVT gate for 0.5 to 1.3 V} 1400 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 840 0 0 {name=MQOPP L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 870 0 1 {name=l111 lab=oqp}
-C {devices/lab_pin.sym} 1680 840 0 0 {name=l112 lab=sqb}
+C {devices/lab_pin.sym} 1680 840 0 0 {name=l112 lab=oqb}
 C {devices/lab_pin.sym} 1720 810 0 1 {name=l113 lab=outp}
 C {devices/lab_pin.sym} 1720 840 0 1 {name=l114 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MQONN L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l115 lab=oqn}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l116 lab=sq}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l116 lab=oq}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l117 lab=outn}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l118 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MQONP L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l119 lab=oqn}
-C {devices/lab_pin.sym} 320 1040 0 0 {name=l120 lab=sqb}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l120 lab=oqb}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l121 lab=outn}
 C {devices/lab_pin.sym} 360 1040 0 1 {name=l122 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MQRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

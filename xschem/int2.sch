@@ -30,24 +30,26 @@ C {devices/lab_pin.sym} 880 -40 0 1 {name=l18 lab=cmc}
 C {devices/lab_pin.sym} 880 -20 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l20 lab=vss}
 C {int_ctrl.sym} 1460 40 0 0 {name=X3}
+C {devices/lab_pin.sym} 1560 -80 0 1 {name=lx1 lab=p1b}
+C {devices/lab_pin.sym} 1560 -60 0 1 {name=lx2 lab=p2b}
+C {devices/lab_pin.sym} 1560 -40 0 1 {name=lx3 lab=si}
+C {devices/lab_pin.sym} 1560 -20 0 1 {name=lx4 lab=oi}
+C {devices/lab_pin.sym} 1560 0 0 1 {name=lx5 lab=oib}
+C {devices/lab_pin.sym} 1560 20 0 1 {name=lx6 lab=sq}
+C {devices/lab_pin.sym} 1560 40 0 1 {name=lx7 lab=oq}
+C {devices/lab_pin.sym} 1560 60 0 1 {name=lx8 lab=oqb}
+C {devices/lab_pin.sym} 1560 80 0 1 {name=lx9 lab=ri}
+C {devices/lab_pin.sym} 1560 100 0 1 {name=lx10 lab=rib}
+C {devices/lab_pin.sym} 1560 120 0 1 {name=lx11 lab=rq}
+C {devices/lab_pin.sym} 1560 140 0 1 {name=lx12 lab=rqb}
+C {devices/lab_pin.sym} 1560 160 0 1 {name=lx13 lab=rs}
+C {devices/lab_pin.sym} 1560 180 0 1 {name=lx14 lab=vdd}
+C {devices/lab_pin.sym} 1560 200 0 1 {name=lx15 lab=vss}
 C {devices/lab_pin.sym} 1360 -80 0 0 {name=l21 lab=p1}
 C {devices/lab_pin.sym} 1360 -60 0 0 {name=l22 lab=p2}
 C {devices/lab_pin.sym} 1360 -40 0 0 {name=l23 lab=sel}
 C {devices/lab_pin.sym} 1360 -20 0 0 {name=l24 lab=selb}
 C {devices/lab_pin.sym} 1360 0 0 0 {name=l25 lab=rst}
-C {devices/lab_pin.sym} 1560 -80 0 1 {name=l26 lab=p1b}
-C {devices/lab_pin.sym} 1560 -60 0 1 {name=l27 lab=p2b}
-C {devices/lab_pin.sym} 1560 -40 0 1 {name=l28 lab=si}
-C {devices/lab_pin.sym} 1560 -20 0 1 {name=l29 lab=sib}
-C {devices/lab_pin.sym} 1560 0 0 1 {name=l30 lab=sq}
-C {devices/lab_pin.sym} 1560 20 0 1 {name=l31 lab=sqb}
-C {devices/lab_pin.sym} 1560 40 0 1 {name=l32 lab=ri}
-C {devices/lab_pin.sym} 1560 60 0 1 {name=l33 lab=rib}
-C {devices/lab_pin.sym} 1560 80 0 1 {name=l34 lab=rq}
-C {devices/lab_pin.sym} 1560 100 0 1 {name=l35 lab=rqb}
-C {devices/lab_pin.sym} 1560 120 0 1 {name=l36 lab=rs}
-C {devices/lab_pin.sym} 1560 140 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1560 160 0 1 {name=l38 lab=vss}
 T {Input branch Cs2} -100 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C1P model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
@@ -146,23 +148,23 @@ C {devices/lab_pin.sym} 1040 870 0 1 {name=l101 lab=sin}
 C {devices/lab_pin.sym} 1040 840 0 1 {name=l102 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 840 0 0 {name=MIOPN L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 810 0 1 {name=l103 lab=oip}
-C {devices/lab_pin.sym} 1340 840 0 0 {name=l104 lab=si}
+C {devices/lab_pin.sym} 1340 840 0 0 {name=l104 lab=oi}
 C {devices/lab_pin.sym} 1380 870 0 1 {name=l105 lab=outp}
 C {devices/lab_pin.sym} 1380 840 0 1 {name=l106 lab=vss}
 T {LVT gate for 0.5 to 1.3 V} 1400 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 840 0 0 {name=MIOPP L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 870 0 1 {name=l107 lab=oip}
-C {devices/lab_pin.sym} 1680 840 0 0 {name=l108 lab=sib}
+C {devices/lab_pin.sym} 1680 840 0 0 {name=l108 lab=oib}
 C {devices/lab_pin.sym} 1720 810 0 1 {name=l109 lab=outp}
 C {devices/lab_pin.sym} 1720 840 0 1 {name=l110 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=MIONN L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l111 lab=oin}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l112 lab=si}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l112 lab=oi}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l113 lab=outn}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l114 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1040 0 0 {name=MIONP L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l115 lab=oin}
-C {devices/lab_pin.sym} 320 1040 0 0 {name=l116 lab=sib}
+C {devices/lab_pin.sym} 320 1040 0 0 {name=l116 lab=oib}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l117 lab=outn}
 C {devices/lab_pin.sym} 360 1040 0 1 {name=l118 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1040 0 0 {name=MIRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -228,23 +230,23 @@ C {devices/lab_pin.sym} 1040 1470 0 1 {name=l157 lab=sqn}
 C {devices/lab_pin.sym} 1040 1440 0 1 {name=l158 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1440 0 0 {name=MQOPN L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1410 0 1 {name=l159 lab=oqp}
-C {devices/lab_pin.sym} 1340 1440 0 0 {name=l160 lab=sq}
+C {devices/lab_pin.sym} 1340 1440 0 0 {name=l160 lab=oq}
 C {devices/lab_pin.sym} 1380 1470 0 1 {name=l161 lab=outp}
 C {devices/lab_pin.sym} 1380 1440 0 1 {name=l162 lab=vss}
 T {LVT gate for 0.5 to 1.3 V} 1400 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1440 0 0 {name=MQOPP L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l163 lab=oqp}
-C {devices/lab_pin.sym} 1680 1440 0 0 {name=l164 lab=sqb}
+C {devices/lab_pin.sym} 1680 1440 0 0 {name=l164 lab=oqb}
 C {devices/lab_pin.sym} 1720 1410 0 1 {name=l165 lab=outp}
 C {devices/lab_pin.sym} 1720 1440 0 1 {name=l166 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=MQONN L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l167 lab=oqn}
-C {devices/lab_pin.sym} -20 1640 0 0 {name=l168 lab=sq}
+C {devices/lab_pin.sym} -20 1640 0 0 {name=l168 lab=oq}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l169 lab=outn}
 C {devices/lab_pin.sym} 20 1640 0 1 {name=l170 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1640 0 0 {name=MQONP L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 1670 0 1 {name=l171 lab=oqn}
-C {devices/lab_pin.sym} 320 1640 0 0 {name=l172 lab=sqb}
+C {devices/lab_pin.sym} 320 1640 0 0 {name=l172 lab=oqb}
 C {devices/lab_pin.sym} 360 1610 0 1 {name=l173 lab=outn}
 C {devices/lab_pin.sym} 360 1640 0 1 {name=l174 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1640 0 0 {name=MQRP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1380 410 0 1 {name=l57 lab=si}
 C {devices/lab_pin.sym} 1340 440 0 0 {name=l58 lab=sib}
 C {devices/lab_pin.sym} 1380 470 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1380 440 0 1 {name=l60 lab=vss}
-T {drives the select switches} 1400 380 0 0 0.2 0.2 {}
+T {drives the summing-side select switches} 1400 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 440 0 0 {name=M6P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 470 0 1 {name=l61 lab=si}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=l62 lab=sib}
@@ -224,6 +224,154 @@ C {devices/lab_pin.sym} 1000 1600 0 0 {name=ld14 lab=p1b}
 C {devices/lab_pin.sym} 1040 1570 0 1 {name=ld15 lab=vdd}
 C {devices/lab_pin.sym} 1040 1600 0 1 {name=ld16 lab=vdd}
 T {minimum NAND, drives two gate pairs} 1100 1590 0 0 0.3 0.3 {}
+T {Pair I output-side select} -100 1700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MDI1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=lo1 lab=di1}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lo2 lab=si}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=lo3 lab=vss}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=lo4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1800 0 0 {name=MDI1P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1770 0 1 {name=lo5 lab=vdd}
+C {devices/lab_pin.sym} 320 1800 0 0 {name=lo6 lab=si}
+C {devices/lab_pin.sym} 360 1830 0 1 {name=lo7 lab=di1}
+C {devices/lab_pin.sym} 360 1800 0 1 {name=lo8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1800 0 0 {name=MDI2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1770 0 1 {name=lo9 lab=di2}
+C {devices/lab_pin.sym} 660 1800 0 0 {name=lo10 lab=di1}
+C {devices/lab_pin.sym} 700 1830 0 1 {name=lo11 lab=vss}
+C {devices/lab_pin.sym} 700 1800 0 1 {name=lo12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1800 0 0 {name=MDI2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1770 0 1 {name=lo13 lab=vdd}
+C {devices/lab_pin.sym} 1000 1800 0 0 {name=lo14 lab=di1}
+C {devices/lab_pin.sym} 1040 1830 0 1 {name=lo15 lab=di2}
+C {devices/lab_pin.sym} 1040 1800 0 1 {name=lo16 lab=vdd}
+T {minimum inverters, delay tap} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNIA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=lo17 lab=ni}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=lo18 lab=si}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=lo19 lab=vss}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=lo20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2000 0 0 {name=MNIB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1970 0 1 {name=lo21 lab=ni}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=lo22 lab=di2}
+C {devices/lab_pin.sym} 360 2030 0 1 {name=lo23 lab=vss}
+C {devices/lab_pin.sym} 360 2000 0 1 {name=lo24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 680 2000 0 0 {name=MNIPA L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1970 0 1 {name=lo25 lab=vdd}
+C {devices/lab_pin.sym} 660 2000 0 0 {name=lo26 lab=si}
+C {devices/lab_pin.sym} 700 2030 0 1 {name=lo27 lab=nix}
+C {devices/lab_pin.sym} 700 2000 0 1 {name=lo28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2000 0 0 {name=MNIPB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1970 0 1 {name=lo29 lab=nix}
+C {devices/lab_pin.sym} 1000 2000 0 0 {name=lo30 lab=di2}
+C {devices/lab_pin.sym} 1040 2030 0 1 {name=lo31 lab=ni}
+C {devices/lab_pin.sym} 1040 2000 0 1 {name=lo32 lab=vdd}
+T {minimum NOR, stacked PMOS doubled} 40 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1800 0 0 {name=MOI1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1770 0 1 {name=lo33 lab=oi}
+C {devices/lab_pin.sym} 1340 1800 0 0 {name=lo34 lab=ni}
+C {devices/lab_pin.sym} 1380 1830 0 1 {name=lo35 lab=vss}
+C {devices/lab_pin.sym} 1380 1800 0 1 {name=lo36 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1800 0 0 {name=MOI1P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1770 0 1 {name=lo37 lab=vdd}
+C {devices/lab_pin.sym} 1680 1800 0 0 {name=lo38 lab=ni}
+C {devices/lab_pin.sym} 1720 1830 0 1 {name=lo39 lab=oi}
+C {devices/lab_pin.sym} 1720 1800 0 1 {name=lo40 lab=vdd}
+T {drives the output NMOS gates} 1400 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2000 0 0 {name=MOI2N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1970 0 1 {name=lo41 lab=oib}
+C {devices/lab_pin.sym} 1340 2000 0 0 {name=lo42 lab=oi}
+C {devices/lab_pin.sym} 1380 2030 0 1 {name=lo43 lab=vss}
+C {devices/lab_pin.sym} 1380 2000 0 1 {name=lo44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2000 0 0 {name=MOI2P L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1970 0 1 {name=lo45 lab=vdd}
+C {devices/lab_pin.sym} 1680 2000 0 0 {name=lo46 lab=oi}
+C {devices/lab_pin.sym} 1720 2030 0 1 {name=lo47 lab=oib}
+C {devices/lab_pin.sym} 1720 2000 0 1 {name=lo48 lab=vdd}
+T {drives up to 2 x 100 um of PMOS gate} 1400 1940 0 0 0.2 0.2 {}
+T {Pair Q output-side select} -100 2100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MDQ1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=lo49 lab=dq1}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=lo50 lab=sq}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=lo51 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=lo52 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2200 0 0 {name=MDQ1P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2170 0 1 {name=lo53 lab=vdd}
+C {devices/lab_pin.sym} 320 2200 0 0 {name=lo54 lab=sq}
+C {devices/lab_pin.sym} 360 2230 0 1 {name=lo55 lab=dq1}
+C {devices/lab_pin.sym} 360 2200 0 1 {name=lo56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 680 2200 0 0 {name=MDQ2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2170 0 1 {name=lo57 lab=dq2}
+C {devices/lab_pin.sym} 660 2200 0 0 {name=lo58 lab=dq1}
+C {devices/lab_pin.sym} 700 2230 0 1 {name=lo59 lab=vss}
+C {devices/lab_pin.sym} 700 2200 0 1 {name=lo60 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2200 0 0 {name=MDQ2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2170 0 1 {name=lo61 lab=vdd}
+C {devices/lab_pin.sym} 1000 2200 0 0 {name=lo62 lab=dq1}
+C {devices/lab_pin.sym} 1040 2230 0 1 {name=lo63 lab=dq2}
+C {devices/lab_pin.sym} 1040 2200 0 1 {name=lo64 lab=vdd}
+T {minimum inverters, delay tap} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNQA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=lo65 lab=nq}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=lo66 lab=sq}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=lo67 lab=vss}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=lo68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2400 0 0 {name=MNQB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2370 0 1 {name=lo69 lab=nq}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=lo70 lab=dq2}
+C {devices/lab_pin.sym} 360 2430 0 1 {name=lo71 lab=vss}
+C {devices/lab_pin.sym} 360 2400 0 1 {name=lo72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 680 2400 0 0 {name=MNQPA L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2370 0 1 {name=lo73 lab=vdd}
+C {devices/lab_pin.sym} 660 2400 0 0 {name=lo74 lab=sq}
+C {devices/lab_pin.sym} 700 2430 0 1 {name=lo75 lab=nqx}
+C {devices/lab_pin.sym} 700 2400 0 1 {name=lo76 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2400 0 0 {name=MNQPB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 2370 0 1 {name=lo77 lab=nqx}
+C {devices/lab_pin.sym} 1000 2400 0 0 {name=lo78 lab=dq2}
+C {devices/lab_pin.sym} 1040 2430 0 1 {name=lo79 lab=nq}
+C {devices/lab_pin.sym} 1040 2400 0 1 {name=lo80 lab=vdd}
+T {minimum NOR, stacked PMOS doubled} 40 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2200 0 0 {name=MOQ1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2170 0 1 {name=lo81 lab=oq}
+C {devices/lab_pin.sym} 1340 2200 0 0 {name=lo82 lab=nq}
+C {devices/lab_pin.sym} 1380 2230 0 1 {name=lo83 lab=vss}
+C {devices/lab_pin.sym} 1380 2200 0 1 {name=lo84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2200 0 0 {name=MOQ1P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2170 0 1 {name=lo85 lab=vdd}
+C {devices/lab_pin.sym} 1680 2200 0 0 {name=lo86 lab=nq}
+C {devices/lab_pin.sym} 1720 2230 0 1 {name=lo87 lab=oq}
+C {devices/lab_pin.sym} 1720 2200 0 1 {name=lo88 lab=vdd}
+T {drives the output NMOS gates} 1400 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2400 0 0 {name=MOQ2N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 2370 0 1 {name=lo89 lab=oqb}
+C {devices/lab_pin.sym} 1340 2400 0 0 {name=lo90 lab=oq}
+C {devices/lab_pin.sym} 1380 2430 0 1 {name=lo91 lab=vss}
+C {devices/lab_pin.sym} 1380 2400 0 1 {name=lo92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2400 0 0 {name=MOQ2P L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2370 0 1 {name=lo93 lab=vdd}
+C {devices/lab_pin.sym} 1680 2400 0 0 {name=lo94 lab=oq}
+C {devices/lab_pin.sym} 1720 2430 0 1 {name=lo95 lab=oqb}
+C {devices/lab_pin.sym} 1720 2400 0 1 {name=lo96 lab=vdd}
+T {drives up to 2 x 100 um of PMOS gate} 1400 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2600 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=lo97 lab=oi}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=lo98 lab=vss}
+T {wire load estimate, output-side select lines} 40 2540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 340 2600 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 340 2570 0 0 {name=lo99 lab=oib}
+C {devices/lab_pin.sym} 340 2630 0 0 {name=lo100 lab=vss}
+T {wire load estimate} 380 2540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 680 2600 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 680 2570 0 0 {name=lo101 lab=oq}
+C {devices/lab_pin.sym} 680 2630 0 0 {name=lo102 lab=vss}
+T {wire load estimate} 720 2540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1020 2600 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1020 2570 0 0 {name=lo103 lab=oqb}
+C {devices/lab_pin.sym} 1020 2630 0 0 {name=lo104 lab=vss}
+T {wire load estimate} 1060 2540 0 0 0.2 0.2 {}
+T {The output-side gates open one delay tap after the summing-side switch. A kick from the output} -100 2700 0 0 0.4 0.4 {}
+T {devices then finds the summing plate already floating, so the pair keeps its charge.} -100 2730 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=p1}
 C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=p2}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=sel}
@@ -232,9 +380,11 @@ C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=rst}
 C {devices/opin.sym} -400 -20 0 0 {name=p6 lab=p1b}
 C {devices/opin.sym} -400 0 0 0 {name=p7 lab=p2b}
 C {devices/opin.sym} -400 20 0 0 {name=p8 lab=si}
-C {devices/opin.sym} -400 40 0 0 {name=p9 lab=sib}
+C {devices/opin.sym} -400 40 0 0 {name=p9 lab=oi}
+C {devices/opin.sym} -400 50 0 0 {name=p19 lab=oib}
 C {devices/opin.sym} -400 60 0 0 {name=p10 lab=sq}
-C {devices/opin.sym} -400 80 0 0 {name=p11 lab=sqb}
+C {devices/opin.sym} -400 80 0 0 {name=p11 lab=oq}
+C {devices/opin.sym} -400 90 0 0 {name=p20 lab=oqb}
 C {devices/opin.sym} -400 100 0 0 {name=p12 lab=ri}
 C {devices/opin.sym} -400 120 0 0 {name=p13 lab=rib}
 C {devices/opin.sym} -400 140 0 0 {name=p14 lab=rq}
