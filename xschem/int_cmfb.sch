@@ -6,19 +6,19 @@ S {}
 E {}
 T {int_cmfb.sch -- switched-capacitor common-mode feedback} 0 -160 0 0 0.5 0.5 {}
 T {Sense capacitors} -100 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 40 0 0 {name=C1 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 40 0 0 {name=C1 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 10 0 0 {name=l1 lab=outp}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l2 lab=cmc}
-T {sense, small next to the load} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 40 0 0 {name=C2 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+T {sense, half of refresh} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 40 0 0 {name=C2 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 10 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 340 70 0 0 {name=l4 lab=cmc}
 T {Refresh capacitors} -100 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C3 model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=C3 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l5 lab=ap}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l6 lab=bp}
-T {refresh, about 0.4 of sense} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 240 0 0 {name=C4 model=cap_mim_m3_1 W=6.8 L=6.8 MF=1 spiceprefix=X}
+T {refresh, twice the sense} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 240 0 0 {name=C4 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 210 0 0 {name=l7 lab=an}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l8 lab=bn}
 T {Refresh switches, references in phase 1} -100 340 0 0 0.4 0.4 {}

@@ -6,31 +6,31 @@ S {}
 E {}
 T {int_ota1.sch -- two-stage class-AB fully differential OTA} 0 -160 0 0 0.5 0.5 {}
 T {Input pair and tail} -100 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=M1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 40 0 0 {name=M1 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l1 lab=fp}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l4 lab=tail}
-T {LVT pair, weak inversion for gm} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 40 0 0 {name=M2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT pair, large area for flicker} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 40 0 0 {name=M2 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 70 0 1 {name=l5 lab=fn}
 C {devices/lab_pin.sym} 320 40 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 360 10 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 360 40 0 1 {name=l8 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 40 0 0 {name=M3 L=1 W=168 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 40 0 0 {name=M3 L=1 W=180 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 70 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 660 40 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 700 10 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 700 40 0 1 {name=l12 lab=vdd}
 T {tail, 80 uA} 720 -20 0 0 0.2 0.2 {}
 T {Folding sinks and cascodes} -100 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M4 L=1 W=52 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M4 L=3 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l13 lab=fp}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l14 lab=ibias}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
-T {sink, tail half plus branch} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 240 0 0 {name=M5 L=1 W=52 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, long L for low gm and flicker} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 240 0 0 {name=M5 L=3 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 210 0 1 {name=l17 lab=fn}
 C {devices/lab_pin.sym} 320 240 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 360 270 0 1 {name=l19 lab=vss}
@@ -125,22 +125,22 @@ C {devices/lab_pin.sym} 1040 810 0 1 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 1000 840 0 0 {name=l82 lab=nn}
 C {devices/lab_pin.sym} 1040 870 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1040 840 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 840 0 0 {name=C1 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 810 0 0 {name=l85 lab=outp}
 C {devices/lab_pin.sym} 1360 870 0 0 {name=l86 lab=fp}
-T {cascode compensation, NMOS side} 1400 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 840 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {cascode compensation, sized for noise} 1400 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 840 0 0 {name=C2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 810 0 0 {name=l87 lab=outn}
 C {devices/lab_pin.sym} 1700 870 0 0 {name=l88 lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C3 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l89 lab=outp}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l90 lab=tp}
 T {cascode compensation, PMOS side} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=C4 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1010 0 0 {name=l91 lab=outn}
 C {devices/lab_pin.sym} 340 1070 0 0 {name=l92 lab=tn}
 T {Bias} -100 1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=M22 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=M22 L=3 W=9.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1210 0 1 {name=l93 lab=xb}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l94 lab=ibias}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l95 lab=vss}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 320 1240 0 0 {name=l98 lab=vbnc}
 C {devices/lab_pin.sym} 360 1270 0 1 {name=l99 lab=xb}
 C {devices/lab_pin.sym} 360 1240 0 1 {name=l100 lab=vss}
 T {sets VDS as in the sinks} 380 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 1240 0 0 {name=M23 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1240 0 0 {name=M23 L=3 W=9.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1210 0 1 {name=l101 lab=vbp}
 C {devices/lab_pin.sym} 660 1240 0 0 {name=l102 lab=ibias}
 C {devices/lab_pin.sym} 700 1270 0 1 {name=l103 lab=vss}
@@ -176,13 +176,13 @@ C {devices/lab_pin.sym} 1680 1240 0 0 {name=l114 lab=vbp}
 C {devices/lab_pin.sym} 1720 1210 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1720 1240 0 1 {name=l116 lab=vdd}
 T {NMOS cascode bias} 1740 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M26 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M26 L=2.6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l117 lab=vbnc}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l118 lab=vbnc}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l120 lab=vss}
-T {low W/L for sink headroom} 40 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1440 0 0 {name=M27 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {low W/L, lifts fp for sink headroom} 40 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1440 0 0 {name=M27 L=3 W=9.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1410 0 1 {name=l121 lab=vbpc}
 C {devices/lab_pin.sym} 320 1440 0 0 {name=l122 lab=ibias}
 C {devices/lab_pin.sym} 360 1470 0 1 {name=l123 lab=vss}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1680 1440 0 0 {name=l138 lab=rn}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1720 1440 0 1 {name=l140 lab=vss}
 T {replica of output NMOS} 1740 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1640 0 0 {name=M32 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1640 0 0 {name=M32 L=3 W=9.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l141 lab=vfp}
 C {devices/lab_pin.sym} -20 1640 0 0 {name=l142 lab=ibias}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l143 lab=vss}
@@ -249,12 +249,12 @@ C {devices/lab_pin.sym} 660 1840 0 0 {name=l162 lab=vbp}
 C {devices/lab_pin.sym} 700 1810 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 700 1840 0 1 {name=l164 lab=vdd}
 T {CMFB reference level} 720 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1840 0 0 {name=M38 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1840 0 0 {name=M38 L=1 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1810 0 1 {name=l165 lab=cmref}
 C {devices/lab_pin.sym} 1000 1840 0 0 {name=l166 lab=cmref}
 C {devices/lab_pin.sym} 1040 1870 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1040 1840 0 1 {name=l168 lab=vss}
-T {copy of M35 at balance} 1060 1780 0 0 0.2 0.2 {}
+T {M35 current density at balance} 1060 1780 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=cmc}

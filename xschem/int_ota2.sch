@@ -17,110 +17,110 @@ C {devices/lab_pin.sym} 360 70 0 1 {name=l5 lab=fn}
 C {devices/lab_pin.sym} 320 40 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 360 10 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 360 40 0 1 {name=l8 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 40 0 0 {name=M3 L=1 W=126 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 40 0 0 {name=M3 L=1 W=63 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 70 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 660 40 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 700 10 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 700 40 0 1 {name=l12 lab=vdd}
-T {tail, 60 uA} 720 -20 0 0 0.2 0.2 {}
+T {tail, 30 uA} 720 -20 0 0 0.2 0.2 {}
 T {Folding sinks and cascodes} -100 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M4 L=1 W=39 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M4 L=1 W=19.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l13 lab=fp}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l14 lab=ibias}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
 T {sink, tail half plus branch} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 240 0 0 {name=M5 L=1 W=39 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 240 0 0 {name=M5 L=1 W=19.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 210 0 1 {name=l17 lab=fn}
 C {devices/lab_pin.sym} 320 240 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 360 270 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 360 240 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 240 0 0 {name=M6 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 240 0 0 {name=M6 L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l21 lab=np}
 C {devices/lab_pin.sym} 660 240 0 0 {name=l22 lab=vbnc}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l23 lab=fp}
 C {devices/lab_pin.sym} 700 240 0 1 {name=l24 lab=vss}
 T {NMOS cascode} 720 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 240 0 0 {name=M7 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 240 0 0 {name=M7 L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 210 0 1 {name=l25 lab=nn}
 C {devices/lab_pin.sym} 1000 240 0 0 {name=l26 lab=vbnc}
 C {devices/lab_pin.sym} 1040 270 0 1 {name=l27 lab=fn}
 C {devices/lab_pin.sym} 1040 240 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 240 0 0 {name=M8 L=0.5 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 240 0 0 {name=M8 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 270 0 1 {name=l29 lab=pp}
 C {devices/lab_pin.sym} 1340 240 0 0 {name=l30 lab=vbpc}
 C {devices/lab_pin.sym} 1380 210 0 1 {name=l31 lab=tp}
 C {devices/lab_pin.sym} 1380 240 0 1 {name=l32 lab=vdd}
 T {PMOS cascode} 1400 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 240 0 0 {name=M9 L=0.5 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 240 0 0 {name=M9 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l33 lab=pn}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=l34 lab=vbpc}
 C {devices/lab_pin.sym} 1720 210 0 1 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 1720 240 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=M10 L=1 W=22.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=M10 L=1 W=11.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l37 lab=tp}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l38 lab=vbp}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l40 lab=vdd}
 T {fixed share of top source} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 440 0 0 {name=M11 L=1 W=22.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 440 0 0 {name=M11 L=1 W=11.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 470 0 1 {name=l41 lab=tn}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l42 lab=vbp}
 C {devices/lab_pin.sym} 360 410 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 360 440 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 440 0 0 {name=M12 L=1 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 440 0 0 {name=M12 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 470 0 1 {name=l45 lab=tp}
 C {devices/lab_pin.sym} 660 440 0 0 {name=l46 lab=vcmp}
 C {devices/lab_pin.sym} 700 410 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 700 440 0 1 {name=l48 lab=vdd}
 T {CMFB share of top source} 720 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 440 0 0 {name=M13 L=1 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 440 0 0 {name=M13 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 470 0 1 {name=l49 lab=tn}
 C {devices/lab_pin.sym} 1000 440 0 0 {name=l50 lab=vcmp}
 C {devices/lab_pin.sym} 1040 410 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1040 440 0 1 {name=l52 lab=vdd}
 T {Floating class-AB control} -100 540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M14 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l53 lab=pp}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l54 lab=vfn}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l55 lab=np}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l56 lab=vss}
 T {floating NMOS} 40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 640 0 0 {name=M15 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 640 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 610 0 1 {name=l57 lab=pn}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l58 lab=vfn}
 C {devices/lab_pin.sym} 360 670 0 1 {name=l59 lab=nn}
 C {devices/lab_pin.sym} 360 640 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 640 0 0 {name=M16 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 640 0 0 {name=M16 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l61 lab=np}
 C {devices/lab_pin.sym} 660 640 0 0 {name=l62 lab=vfp}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l63 lab=pp}
 C {devices/lab_pin.sym} 700 640 0 1 {name=l64 lab=pp}
 T {floating PMOS, own well} 720 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 640 0 0 {name=M17 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 640 0 0 {name=M17 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 670 0 1 {name=l65 lab=nn}
 C {devices/lab_pin.sym} 1000 640 0 0 {name=l66 lab=vfp}
 C {devices/lab_pin.sym} 1040 610 0 1 {name=l67 lab=pn}
 C {devices/lab_pin.sym} 1040 640 0 1 {name=l68 lab=pn}
 T {Output stage} -100 740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 840 0 0 {name=M18 L=0.5 W=35 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 840 0 0 {name=M18 L=0.5 W=17.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l69 lab=outp}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l70 lab=pp}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l72 lab=vdd}
-T {output PMOS, 36 uA quiescent} 40 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 840 0 0 {name=M19 L=0.5 W=35 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output PMOS, 18 uA quiescent} 40 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 840 0 0 {name=M19 L=0.5 W=17.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 870 0 1 {name=l73 lab=outn}
 C {devices/lab_pin.sym} 320 840 0 0 {name=l74 lab=pn}
 C {devices/lab_pin.sym} 360 810 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 360 840 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 840 0 0 {name=M20 L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 840 0 0 {name=M20 L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 810 0 1 {name=l77 lab=outp}
 C {devices/lab_pin.sym} 660 840 0 0 {name=l78 lab=np}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 700 840 0 1 {name=l80 lab=vss}
 T {output NMOS} 720 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 840 0 0 {name=M21 L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 840 0 0 {name=M21 L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 1000 840 0 0 {name=l82 lab=nn}
 C {devices/lab_pin.sym} 1040 870 0 1 {name=l83 lab=vss}
@@ -237,13 +237,13 @@ C {devices/lab_pin.sym} -20 1840 0 0 {name=l154 lab=cmc}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 20 1840 0 1 {name=l156 lab=vss}
 T {inverts the CM sense} 40 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1840 0 0 {name=M36 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 1840 0 0 {name=M36 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 1870 0 1 {name=l157 lab=vcmp}
 C {devices/lab_pin.sym} 320 1840 0 0 {name=l158 lab=vcmp}
 C {devices/lab_pin.sym} 360 1810 0 1 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 360 1840 0 1 {name=l160 lab=vdd}
 T {mirror input of the CMFB share} 380 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1840 0 0 {name=M37 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1840 0 0 {name=M37 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 1870 0 1 {name=l161 lab=cmref}
 C {devices/lab_pin.sym} 660 1840 0 0 {name=l162 lab=vbp}
 C {devices/lab_pin.sym} 700 1810 0 1 {name=l163 lab=vdd}
