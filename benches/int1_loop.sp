@@ -69,12 +69,19 @@ Xcomp    outp outn a2p a2n latch low qc qbc vdd vss comp
 * ------------------------------------------------------------------------------
 * DC servos
 * ------------------------------------------------------------------------------
+* The clocked set-ups pull the output common mode to VCM + 30 mV, above the
+* +26 mV that the startup bench settles to at ss_cold, and the summing nodes
+* to VCMI + 40 mV, above the +26 mV that the clocked int1 reaches at ss_hot.
 Vtarget  target   0   0
-Esp      servo_p  0   vol='v(vcmi) + 0.5*(v(outp) - v(outn) - v(target))'
-Esn      servo_n  0   vol='v(vcmi) - 0.5*(v(outp) - v(outn) - v(target))'
+Vsumcm   sumcm    0   0
+Voutcm   outcm    0   0
+Vpull    pull     0   0
+Esp      servo_p  0   vol='v(vcmi) + v(sumcm) + 0.5*(v(outp) - v(outn) - v(target))'
+Esn      servo_n  0   vol='v(vcmi) + v(sumcm) - 0.5*(v(outp) - v(outn) - v(target))'
 Lsp      servo_p  sump 1e15
 Lsn      servo_n  sumn 1e15
-Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)
++                        + v(pull)*(0.5*(v(outp) + v(outn)) - v(vcm) - v(outcm))'
 Lcm      servo_cm xdut.cmc 1e15
 
 * The load integrator gets the same DC help so that it idles biased.
@@ -96,28 +103,43 @@ save outp outn vcm vdd vprobep#branch vproben#branch
 * ------------------------------------------------------------------------------
 * Operating point: current-source headroom and output quiescent current
 * ------------------------------------------------------------------------------
-op
-let h_tail  = abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_sink  = abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let h_top   = abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_topcm = abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_vfn   = abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h_vfp   = abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vdsat])
-let iq_ua   = 1e6 * abs(@m.xdut.x1.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "headroom_tail_v = $&h_tail"
-echo "headroom_sink_v = $&h_sink"
-echo "headroom_top_v = $&h_top"
-echo "headroom_top_cmfb_v = $&h_topcm"
-echo "headroom_vfn_source_v = $&h_vfn"
-echo "headroom_vfp_sink_v = $&h_vfp"
-let headroom = min(min(min(h_tail, h_sink), min(h_top, h_topcm)), min(h_vfn, h_vfp))
-echo "headroom_v = $&headroom"
-echo "output_iq_ua = $&iq_ua"
-let outcm_mv = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcm))
-echo "outcm_error_mv = $&outcm_mv"
-let vsup = v(vdd)
-set supply = $&vsup
-destroy all
+set headroom_all = 1000
+foreach setup 0 1
+  if $setup = 1
+    alter vsumcm dc = 0.04
+    alter voutcm dc = 0.03
+    alter vpull dc = 100
+  end
+  op
+  let h_tail  = abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let h_sink  = abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+  let h_top   = abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let h_topcm = abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let h_vfn   = abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let h_vfp   = abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vdsat])
+  let headroom = min(min(min(h_tail, h_sink), min(h_top, h_topcm)), min(h_vfn, h_vfp))
+  let iq_ua   = 1e6 * abs(@m.xdut.x1.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
+  let outcm_mv = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcm))
+  if $setup = 0
+    echo "headroom_tail_v = $&h_tail"
+    echo "headroom_sink_v = $&h_sink"
+    echo "headroom_top_v = $&h_top"
+    echo "headroom_top_cmfb_v = $&h_topcm"
+    echo "headroom_vfn_source_v = $&h_vfn"
+    echo "headroom_vfp_sink_v = $&h_vfp"
+    echo "output_iq_ua = $&iq_ua"
+    echo "outcm_error_mv = $&outcm_mv"
+    let vsup = v(vdd)
+    set supply = $&vsup
+  else
+    echo "clocked_headroom_v = $&headroom"
+    echo "clocked_outcm_mv = $&outcm_mv"
+  end
+  let headroom = min(headroom, $headroom_all)
+  set headroom_all = $&headroom
+  destroy all
+end
+echo "headroom_v = $headroom_all"
 let gain_worst = 1000
 let pm_worst = 1000
 let cm_pm_worst = 1000
@@ -125,72 +147,93 @@ let cm_pm_worst = 1000
 * ------------------------------------------------------------------------------
 * Both phases, three output levels, DM and CM probes
 * ------------------------------------------------------------------------------
-foreach phase 1 2
-  if $phase = 2
-    alter vp1 dc = 0
-    alter vp1b dc = $supply
-    alter vp1e dc = 0
-    alter vp1eb dc = $supply
-    alter vp2 dc = $supply
-    alter vp2b dc = 0
-    alter vlatch dc = $supply
+foreach setup 0 1
+  if $setup = 1
+    alter vsumcm dc = 0.04
+    alter voutcm dc = 0.03
+    alter vpull dc = 100
+    set cmset = clocked
+  else
+    alter vsumcm dc = 0
+    alter voutcm dc = 0
+    alter vpull dc = 0
+    set cmset = servo
   end
-  foreach level -0.4 0 0.4
-    alter vtarget dc = $level
-    foreach sgn -1 1
-      if $sgn < 0
-        set mode = dm
-        set aphase = 180
-      else
-        set mode = cm
-        set aphase = 0
-      end
+  foreach phase 1 2
+    if $phase = 1
+      alter vp1 dc = $supply
+      alter vp1b dc = 0
+      alter vp1e dc = $supply
+      alter vp1eb dc = 0
+      alter vp2 dc = 0
+      alter vp2b dc = $supply
+      alter vlatch dc = 0
+    else
+      alter vp1 dc = 0
+      alter vp1b dc = $supply
+      alter vp1e dc = 0
+      alter vp1eb dc = $supply
+      alter vp2 dc = $supply
+      alter vp2b dc = 0
+      alter vlatch dc = $supply
+    end
+    foreach level -0.4 0 0.4
+      alter vtarget dc = $level
+      foreach sgn -1 1
+        if $sgn < 0
+          set mode = dm
+          set aphase = 180
+        else
+          set mode = cm
+          set aphase = 0
+        end
 
-      alter vprobep acmag = 1
-      alter vproben acmag = 1
-      alter vproben acphase = $aphase
-      alter iprobep acmag = 0
-      alter iproben acmag = 0
-      ac dec 10 100 1e9
-      let vinj = (v(outp) + $sgn * v(outn)) / 2
-      let iinj = (i(vprobep) + $sgn * i(vproben)) / 2
-      set first = $curplot
+        alter vprobep acmag = 1
+        alter vproben acmag = 1
+        alter vproben acphase = $aphase
+        alter iprobep acmag = 0
+        alter iproben acmag = 0
+        ac dec 10 100 1e9
+        let vinj = (v(outp) + $sgn * v(outn)) / 2
+        let iinj = (i(vprobep) + $sgn * i(vproben)) / 2
+        set first = $curplot
 
-      alter vprobep acmag = 0
-      alter vproben acmag = 0
-      alter iprobep acmag = 1
-      alter iproben acmag = 1
-      alter iproben acphase = $aphase
-      ac dec 10 100 1e9
-      let v2 = (v(outp) + $sgn * v(outn)) / 2
-      let i2 = (i(vprobep) + $sgn * i(vproben)) / 2
-      let v1 = {$first}.vinj
-      let i1 = {$first}.iinj
-      let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) - v1 - i2))
-      let loop_db = vdb(loop)
-      let loop_ph = 180 / pi * cph(loop)
-      let loop_ph = loop_ph - loop_ph[0]
-      meas ac gain find loop_db at=100
-      meas ac ugf when loop_db=0 fall=1
-      meas ac phase find loop_ph at=ugf
-      let margin = 180 + phase
-      echo "phase $phase level $level $mode: gain $&gain dB, crossing $&ugf Hz, margin $&margin deg"
-      if $sgn < 0
-        let gain_worst = min(gain_worst, gain)
-        let pm_worst = min(pm_worst, margin)
-      else
-        let cm_pm_worst = min(cm_pm_worst, margin)
+        alter vprobep acmag = 0
+        alter vproben acmag = 0
+        alter iprobep acmag = 1
+        alter iproben acmag = 1
+        alter iproben acphase = $aphase
+        ac dec 10 100 1e9
+        let v2 = (v(outp) + $sgn * v(outn)) / 2
+        let i2 = (i(vprobep) + $sgn * i(vproben)) / 2
+        let v1 = {$first}.vinj
+        let i1 = {$first}.iinj
+        let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) - v1 - i2))
+        let loop_db = vdb(loop)
+        let loop_ph = 180 / pi * cph(loop)
+        let loop_ph = loop_ph - loop_ph[0]
+        meas ac gain find loop_db at=100
+        meas ac ugf when loop_db=0 fall=1
+        meas ac phase find loop_ph at=ugf
+        let margin = 180 + phase
+        echo "$cmset phase $phase level $level $mode: gain $&gain dB, crossing $&ugf Hz, margin $&margin deg"
+        if $sgn < 0
+          let gain_worst = min(gain_worst, gain)
+          let pm_worst = min(pm_worst, margin)
+        else
+          let cm_pm_worst = min(cm_pm_worst, margin)
+        end
+        alter iprobep acmag = 0
+        alter iproben acmag = 0
+        alter iproben acphase = 0
+        alter vproben acphase = 0
+        destroy $first
+        destroy $curplot
       end
-      alter iprobep acmag = 0
-      alter iproben acmag = 0
-      alter iproben acphase = 0
-      alter vproben acphase = 0
-      destroy $first
-      destroy $curplot
     end
   end
-end
 
+end
 echo "loop_gain_db = $&gain_worst"
 echo "phase_margin_deg = $&pm_worst"
 echo "cm_phase_margin_deg = $&cm_pm_worst"
