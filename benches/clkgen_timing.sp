@@ -13,18 +13,18 @@ Rclk   clk_src clk 50
 * ------------------------------------------------------------------------------
 * Controls as the logic bridges drive them
 * ------------------------------------------------------------------------------
-* Each value is set 0.5 to 3 ns after CLK rise n, for clock n+1.
-Vsel_d   sel_d_src 0 PWL(0n {vdd} 10.5n {vdd} 11.5n 0 138n 0 139n {vdd} 260.5n {vdd}
-+ 261.5n 0 388n 0 389n {vdd} 510.5n {vdd} 511.5n 0 638n 0 639n {vdd}
-+ 760.5n {vdd} 761.5n 0 888n 0 889n {vdd} 1010.5n {vdd} 1011.5n 0
-+ 1138n 0 1139n {vdd})
+* Each value is set 0.5 to 3 ns after CLK fall n, for clock n+1.
+Vsel_d   sel_d_src 0 PWL(0n {vdd} 73n {vdd} 74n 0 200.5n 0 201.5n {vdd} 323n {vdd}
++ 324n 0 450.5n 0 451.5n {vdd} 573n {vdd} 574n 0 700.5n 0 701.5n {vdd}
++ 823n {vdd} 824n 0 950.5n 0 951.5n {vdd} 1073n {vdd} 1074n 0
++ 1200.5n 0 1201.5n {vdd})
 Rsel_d   sel_d_src sel_d 100
-Vswap_d  swap_d_src 0 PWL(0n 0 13n 0 14n {vdd} 261.5n {vdd} 262.5n 0 510.5n 0 511.5n {vdd}
-+ 763n {vdd} 764n 0 1011.5n 0 1012.5n {vdd})
+Vswap_d  swap_d_src 0 PWL(0n 0 75.5n 0 76.5n {vdd} 324n {vdd} 325n 0 573n 0 574n {vdd}
++ 825.5n {vdd} 826.5n 0 1074n 0 1075n {vdd})
 Rswap_d  swap_d_src swap_d 100
-Vrst_d   rst_d_src 0 PWL(0n 0 388n 0 389n {vdd} 638n {vdd} 639n 0)
+Vrst_d   rst_d_src 0 PWL(0n 0 450.5n 0 451.5n {vdd} 700.5n {vdd} 701.5n 0)
 Rrst_d   rst_d_src rst_d 100
-Vfirst_d first_d_src 0 PWL(0n 0 635.5n 0 636.5n {vdd} 885.5n {vdd} 886.5n 0)
+Vfirst_d first_d_src 0 PWL(0n 0 698n 0 699n {vdd} 948n {vdd} 949n 0)
 Rfirst_d first_d_src first_d 100
 
 * ------------------------------------------------------------------------------

@@ -43,6 +43,8 @@ module spoqi_seq (
     // -------------------------------------------------------------------------
     // Sequencing, one clock ahead of the modulator
     // -------------------------------------------------------------------------
+    logic sel_ahead, swap_ahead, rst_ahead, first_ahead;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ahead_pre    <= 1'b1;
@@ -51,10 +53,10 @@ module spoqi_seq (
             running_pre  <= 1'b1;
             running_fast <= 1'b0;
             running_n    <= 7'd1;
-            sel_d        <= 1'b1;
-            swap_d       <= 1'b0;
-            rst_d        <= 1'b1;
-            first_d      <= 1'b0;
+            sel_ahead    <= 1'b1;
+            swap_ahead   <= 1'b0;
+            rst_ahead    <= 1'b1;
+            first_ahead  <= 1'b0;
         end else begin
             running_pre  <= ahead_pre;
             running_fast <= ahead_fast;
@@ -62,10 +64,27 @@ module spoqi_seq (
             ahead_pre    <= next_pre;
             ahead_fast   <= next_fast;
             ahead_n      <= next_n;
-            sel_d        <= ~next_n[0];
-            swap_d       <= next_n[0] ^ next_n[1];
-            rst_d        <= next_pre || next_n >= last_clock(next_fast) - 7'd1;
-            first_d      <= !next_pre && next_n < 7'd2;
+            sel_ahead    <= ~next_n[0];
+            swap_ahead   <= next_n[0] ^ next_n[1];
+            rst_ahead    <= next_pre || next_n >= last_clock(next_fast) - 7'd1;
+            first_ahead  <= !next_pre && next_n < 7'd2;
+        end
+    end
+
+    // The controls leave on the falling edge, half a clock from the p2 fall
+    // on which clkgen applies them, so the bridge delays never reach its
+    // flip-flops' setup or hold window.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sel_d   <= 1'b1;
+            swap_d  <= 1'b0;
+            rst_d   <= 1'b1;
+            first_d <= 1'b0;
+        end else begin
+            sel_d   <= sel_ahead;
+            swap_d  <= swap_ahead;
+            rst_d   <= rst_ahead;
+            first_d <= first_ahead;
         end
     end
 
