@@ -38,18 +38,18 @@ Rifn     ifn_s    ifn 100
 * ------------------------------------------------------------------------------
 * Clock and controls
 * ------------------------------------------------------------------------------
-* CLK rise n at 10 ns + n x 125 ns. Each control is set 1 ns after rise n
-* for clock n+1, as the logic bridges drive it.
+* CLK rise n at 10 ns + n x 125 ns. Each control is set 1 ns after CLK falls
+* in clock n for clock n+1, as the logic bridges drive it.
 Vclk     clk_s    0   PULSE(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 Rclk     clk_s    clk 50
-Vsel_d   sel_d_s  0   PWL(0 {vdd} 11n {vdd} 12n 0 136n 0 137n {vdd} 261n {vdd} 262n 0
-+                         386n 0 387n {vdd} 511n {vdd} 512n 0 636n 0 637n {vdd}
-+                         761n {vdd} 762n 0 886n 0 887n {vdd})
+Vsel_d   sel_d_s  0   PWL(0 {vdd} 73.5n {vdd} 74.5n 0 198.5n 0 199.5n {vdd} 323.5n {vdd} 324.5n 0
++                         448.5n 0 449.5n {vdd} 573.5n {vdd} 574.5n 0 698.5n 0 699.5n {vdd}
++                         823.5n {vdd} 824.5n 0 948.5n 0 949.5n {vdd})
 Rsel_d   sel_d_s  sel_d 100
-Vrst_d   rst_d_s  0   PWL(0 0 11n 0 12n {vdd} 261n {vdd} 262n 0)
+Vrst_d   rst_d_s  0   PWL(0 0 73.5n 0 74.5n {vdd} 323.5n {vdd} 324.5n 0)
 Rrst_d   rst_d_s  rst_d 100
-Vswap_d  swap_d_s 0   PWL(0 0 261n 0 262n {vdd} 386n {vdd} 387n 0 511n 0 512n {vdd}
-+                         636n {vdd} 637n 0 761n 0 762n {vdd})
+Vswap_d  swap_d_s 0   PWL(0 0 323.5n 0 324.5n {vdd} 448.5n {vdd} 449.5n 0 573.5n 0 574.5n {vdd}
++                         698.5n {vdd} 699.5n 0 823.5n 0 824.5n {vdd})
 Rswap_d  swap_d_s swap_d 100
 Vfirst_d first_d  0   0
 Xclk     clk sel_d swap_d rst_d first_d p1 p1b p1e p1eb p2 p2b latch sel selb

@@ -41,13 +41,13 @@ Rinn   inn_s   inn     100
 * Clock and the logic's controls
 * ------------------------------------------------------------------------------
 * CLK rises at 10 ns + (n + 1) 125 ns for clock n. The controls for clock n
-* change 1 ns after clock n - 1 starts, as the logic sets them, and clkgen
-* applies them at p2's fall. The first clock only loads clkgen's registers.
+* change just after CLK falls in clock n - 1, as the logic sets them, and
+* clkgen applies them at p2's fall. The first clock only loads clkgen's registers.
 Vclk    clk_s    0  pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 Rclk    clk_s    clk  50
-Vsel    sel_d    0  pulse({vdd} 0 135.5n 1n 1n 124n 250n)
-Vswap   swap_d   0  pulse(0 {vdd} 135.5n 1n 1n 249n 500n)
-Vrst    rst_d    0  pwl(0 {vdd} 260.5n {vdd} 261.5n 0)
+Vsel    sel_d    0  pulse({vdd} 0 198n 1n 1n 124n 250n)
+Vswap   swap_d   0  pulse(0 {vdd} 198n 1n 1n 249n 500n)
+Vrst    rst_d    0  pwl(0 {vdd} 323n {vdd} 324n 0)
 Vfirst  first_d  0  0
 
 * Forced bits +1, -1, -1, +1 per channel, 2 ns after CLK falls. With the
