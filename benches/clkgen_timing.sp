@@ -194,6 +194,7 @@ echo "edge_margin_ns = $&edge_margin_ns"
 echo "sel_break_ns = $&sel_break_ns"
 echo "phase_edge_ns = $&phase_edge_ns"
 echo "wrong_clocks = $&wrong"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 
 .end

@@ -111,6 +111,7 @@ end
 echo "tie_resolve_ns = $&tie_worst"
 echo "preset_fail = $&preset_fail"
 echo "wrong_decisions = $&wrong"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 
 .end

@@ -83,6 +83,7 @@ echo "trip points (mV): $&trip_mv"
 echo "offset_mv = $&offset_mv"
 echo "weight_ratio = $&weight_ratio"
 echo "weight_ratio_wide = $&weight_ratio_wide"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 
 .end

@@ -108,5 +108,6 @@ echo "hold_drift_i_mv = $&hold_drift_i_mv"
 echo "hold_drift_q_mv = $&hold_drift_q_mv"
 echo "hold_cm_start_v = $&cm_start"
 echo "hold_cm_end_v = $&cm_end"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -207,5 +207,6 @@ end
 echo "loop_gain_db = $&gain_worst"
 echo "phase_margin_deg = $&pm_worst"
 echo "cm_phase_margin_deg = $&cm_pm_worst"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

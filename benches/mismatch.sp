@@ -81,6 +81,9 @@ Cloadn outn    0  0.3p
 
 .save v(outp) v(outn) v(xint1.cmref)
 
+* KLU takes less CPU than the default solver on this matrix
+.options klu
+
 .control
 set num_threads=1
 op
@@ -109,5 +112,6 @@ while clock < 12
   echo "$&clock $&channel $&polarity $&bit $&value" >> mismatch.txt
   let clock = clock + 1
 end
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -36,6 +36,8 @@ proc run_deck {name} {
     puts $fd [join [lrange $lines 1 end] \n]
     close $fd
 
+    # The decks call scripts/cpu_time.tcl through $ROOT, as under a deck bench
+    set env(ROOT) $root
     set log [file join $dir $name.log]
     cd $dir
     set status [catch {exec ngspice -b $deck >& $log} message]

@@ -59,5 +59,6 @@ noise v(cd) Vinp dec 20 1k 1t
 setplot noise4
 let cd_uv = onoise_total * 1e6
 echo "sample_cd_uv = $&cd_uv"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -82,5 +82,6 @@ noise v(ci) Vrefp dec 20 62.5k 1t
 setplot noise4
 let high_uv = onoise_total * 1e6
 echo "transfer_ci_high_uv = $&high_uv"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

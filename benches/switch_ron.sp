@@ -91,5 +91,6 @@ echo "dac_vcm_ron_ohm = $&dac_vcm"
 echo "dac_sum_ron_ohm = $&dac_sum"
 echo "sh_ron_ohm = $&sh_worst"
 echo "dac_ron_ohm = $&dac_worst"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

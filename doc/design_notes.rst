@@ -168,6 +168,18 @@ codes came within 1 LSB of the ideal (`signoff sim signoff/spoqi.toml tones
 degrees, which keeps 2.06 mV under shifts of 0.4 mV (the old 220 degree tone
 kept 0.15 mV).
 
+1.8 Mismatch bench started before the common mode settled
+---------------------------------------------------------
+
+The CMFB sense node has no DC path, so the operating point left both int1
+outputs near 0 V, and the twelve clocks of the mismatch bench ran while the
+output common mode rose from 0.07 V to 0.885 V. That start-up transient hid
+part of the I/Q offset difference of 2.8: with a settled start the first-landing
+circuit read offsets of -6.89 mV (I) and +8.22 mV (Q). The bench now runs an
+operating point, starts the CMFB node at the OTA's own reference level and both
+outputs at VCM, and a run that clocked for 2.5 us before measuring gave the
+same offsets within 1 mV.
+
 2 Integrators
 =============
 
@@ -230,6 +242,78 @@ the pair kept an error of -8.7 mV; the mismatch bench read offsets of -5.4 mV
 to the end of a reset clock (rst and not p1), and the reset ties still act in
 phase 2 only. The error left after a reset fell to 0.01 mV (I) and -0.54 mV (Q).
 
+2.8 Select kick that depends on the state
+-----------------------------------------
+
+The summing-side switch and the output-side transmission gate of each CI pair
+shared one select line. The output PMOS (100 um in int1) was driven straight
+from the select NAND, so it turned off before the summing-side switch, and its
+channel charge, which depends on the output voltage, moved the summing node by
+up to 72 mV while the summing plate was still connected. The pair that left
+kept +1.6 % of its own state and the pair that arrived took -1.3 % of the other
+pair's state. The mismatch bench reads Q after the I pair has held 0.25 V, so
+offset_q read +4.3 mV against -0.6 mV on I, and the Q reset residue of
+-0.54 mV was the same crosstalk. int2 has the same gates, which acts as a c2
+error in the loop, and the fast-mode codes of each tone moved in one pattern at
+every corner. The output-side gates now turn on with the select and open one
+delay tap after the summing-side switch, so the summing plate already floats
+when the output devices kick. Without mismatch the I and Q offsets now differ by
+0.09 to 0.58 mV over the four corners (mismatch bench at each corner).
+
+2.9 Noise of the first OTA's folding sinks
+------------------------------------------
+
+The folding sinks (W/L 52 at 66 uA) sat in weak inversion with 2.6 to 2.8 times
+the input pair's gm. They gave 60 % of the OTA noise below the conversion rate
+and 30 % above it, and the input-referred noise read 154.9 uV at ss_hot. The
+sinks are now 60/3 with every NMOS mirror on the ibias gate at L = 3, the pair
+is 60/1, and the compensation capacitors are 16.5 um squares to narrow the
+noise bandwidth. The noise bench reads 105.1 uV at ss_hot and 83.9 uV at
+ss_cold. The averaged white term alone is still about 93 uV, mostly OTA thermal
+noise set by the compensation capacitance, so the stretch row stays missed at
+tt, ss_hot and ff_cold.
+
+2.10 Top-source headroom after the longer mirrors
+-------------------------------------------------
+
+With the ibias mirrors at L = 3 the PMOS cascode bias moved up and the top
+sources kept only 0.148 V at ss_cold. A cascode on the mirror input matched its
+VDS to the sinks, but its bias and the PMOS cascode bias then each needed the
+other, which allows a zero-current state, and the ff_cold operating points
+failed. The tail is 180 um and the cascode-bias mirror 9.8 um instead, and the
+headroom is 0.157 V at ss_cold.
+
+2.11 Wider common-mode share
+----------------------------
+
+Moving current from the output branch into a 48 um common-mode pair halved the
+spread of the common-mode error in the operating point, but the larger gate load
+slowed the common-mode mirror, as in 2.5, and the common-mode phase margin fell
+to 48.8 degrees at tt. It was not kept.
+
+2.12 Slow common-mode start
+---------------------------
+
+The sense node of the switched-capacitor CMFB has no DC path, so the operating
+point left int1's output at a rail (1.70 V at ss_hot), and the refresh
+capacitors, at 0.4 of the sense capacitors, removed only 28 % of the error per
+clock. Conversions started while the common modes were still 80 mV off. The
+refresh capacitors are now twice the sense capacitors, which removes about two
+thirds of the error per clock. The start-up bench settles in 1.32 us (1.70 us
+at ff_cold) against 2.2 us, and in the tones runs at typical the output common
+modes are within 2 mV of their later values before the first conversion starts.
+
+2.13 Second OTA at half current
+-------------------------------
+
+The second integrator's errors reach the input divided by the first
+integrator's gain, so OTA2 now runs at half width and half current. The int2
+cell draws 293 uW instead of 474 uW at tt. Its common-mode share is then only
+about 3.6 uA, a small difference of the sink, tail and top currents, and int2's
+output settles 50 mV below VCM at tt and 84 mV below at ff_cold. The loop
+benches repeat every set-up at these clocked levels and the rows hold there.
+The offset is still open.
+
 3 Sample-and-hold and DAC
 =========================
 
@@ -253,6 +337,14 @@ which keeps u1 within 0.25 V.
 The integration-phase noise first read 369 uV, because it was taken between outp
 and sump and so included the select switches' thermal noise up to very high
 frequency. It is now taken across int1's CI plates (151 uV).
+
+3.4 MIM mismatch drawn once per array
+-------------------------------------
+
+The kit's cap_mim_m3_1 takes its mismatch sigma from w, l and its own parameter
+mult and ignores MF, so an array with m = 10 drew one unit's sigma for all ten
+units, about 3.2 times too wide. Every MIM array in sh, dac, int1 and int2 now
+passes mult equal to its unit count.
 
 4 Comparator and clock generator
 ================================
@@ -287,3 +379,25 @@ The sel/selb break was 0.51 ns at ff_cold; larger delay loads give 0.58 ns.
 Resizing the drivers for the drawn switch loads shortened the gap, because the
 driver delay is part of it, and the gap line was retuned. About 0.3 ns of margin
 is left at ff_cold and 0.1 ns at ss_hot.
+
+4.5 Lighter clock generator
+---------------------------
+
+The clock generator held 370 of the modulator's 721 transistors, and its gates
+switching one after another set most of the time points of every clock. The
+sequencer now updates its four controls on CLK's falling edge, half a clock
+before clkgen applies them on p2's fall, so the four capture flip-flops are
+gone. The apply flip-flops are clocked-inverter master-slave stages on one
+shared clock pair, the delay lines have two stages with one gate load each on
+the timed edge, and each driver is one stage. clkgen now holds 138 of 489
+transistors. With two stages of 5.6 um gate loads the gap first fell to
+2.45 ns at ff_cold and the control edge margin to 0.26 ns. The loads were split
+5.0 um on the tap and 8.4 um on the output, which gives 3.36 ns at ff_cold and
+5.66 ns at ss_hot with the apply clock 1.10 ns from both ends of the gap.
+
+4.6 p1 late after the drivers were cut to one stage
+---------------------------------------------------
+
+With one-stage phase drivers p1 rose 0.45 ns after p1eb, because the NAND that
+feeds p1 also drove the p1b stage, and the gap reached 5.89 ns at ss_hot. p1b
+now has a smaller stage of its own, and the gap is 5.66 ns.
