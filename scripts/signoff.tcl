@@ -51,7 +51,9 @@ proc ngspice_cpu {folder} {
             continue
         }
         foreach {line value} $lines {
-            dict incr seconds $bench 0
+            if {![dict exists $seconds $bench]} {
+                dict set seconds $bench 0.0
+            }
             dict set seconds $bench [expr {[dict get $seconds $bench] + $value}]
         }
     }
