@@ -72,7 +72,7 @@ Xdut     sump sumn outp outn outp outn p1 p2 sel selb rst vcm vcmi ibias1 vdd vs
 Xint2    outp outn u2p u2n u2p u2n p1 p2 sel selb rst vcm vcmi ibias2 vdd vss int2
 Xcomp    outp outn u2p u2n latch first qc qbc vdd vss comp
 
-* KLU takes about 1.6 times less CPU than the default solver here
+* KLU takes less CPU than the default solver here
 .options klu
 
 .control

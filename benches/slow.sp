@@ -14,9 +14,8 @@
 + v(xmod.xsh.top_p) v(xmod.xsh.top_n) v(vdd) i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vvcmi)
 + v(xmod.u1p) v(xmod.u1n) v(xmod.sump) v(xmod.sumn) v(xmod.u2p) v(xmod.u2n)
 
-* KLU, and a charge tolerance of 1 pC that lets the steps through the
-* switching edges grow threefold (the states move by under 0.3 mV)
-.options klu chgtol=1e-12
+* KLU takes less CPU than the default solver here
+.options klu
 
 .control
 set num_threads=1

@@ -71,9 +71,8 @@ Cqb    qb     vss 10f
 Bcm1   cm1    0   V = (v(u1p) + v(u1n)) / 2
 Bcm2   cm2    0   V = (v(u2p) + v(u2n)) / 2
 
-* KLU, and a charge tolerance of 1 pC that lets the steps through the
-* switching edges grow threefold (the states move by under 0.3 mV)
-.options klu chgtol=1e-12
+* KLU takes less CPU than the default solver here
+.options klu
 
 .control
 set num_threads=1

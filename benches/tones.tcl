@@ -60,9 +60,7 @@ proc write_deck {path title params control} {
     puts $fd ".include [file join $root spice modulator.spice]"
     puts $fd ".param $params"
     puts $fd ".include [file join $root benches stimulus.spice]"
-    # A charge tolerance of 1 pC lets the steps through the switching edges grow
-    # threefold; the states moved by under 0.3 mV and the codes by none
-    puts $fd ".options klu chgtol=1e-12"
+    puts $fd ".options klu"
     puts $fd ".model spoqi_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]"
     puts $fd ".save [join [concat $saved $cm_nodes]]"
     puts $fd ".control"

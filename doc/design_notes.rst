@@ -135,6 +135,11 @@ reference run that was started alongside it.
      - 10798
      - 1.8 times less
      - taken
+   * - KLU, lighter clkgen, chgtol = 1e-12
+     - 19041
+     - 2946
+     - 2.8 times less
+     - u1 moved by up to 0.29 mV, not taken (see below)
 
 KLU gained less here than the 1.64 of the review's slow-mode run, and it is kept
 in every transient deck and out of every .noise deck.
@@ -142,11 +147,16 @@ in every transient deck and out of every .noise deck.
 About 90 % of the 620 time points of a clock fall in the 8 ns after each CLK
 edge, at 15 to 35 ps apart, while the clkgen gates, the comparator and the
 switches change state one after another. The settling parts of the two phases
-need only 2 to 3 points every 5 ns. The step count therefore follows the number
-of gates that switch in sequence after each edge, which is what the lighter
-clkgen cuts. The remaining cost is set by the clocks simulated, so the
-whole-circuit runs now start from a settled operating point with few clocks
-before the first conversion.
+need only 2 to 3 points every 5 ns. Neither the truncation tolerance nor the
+step limit sets these steps, while the charge tolerance chgtol does: at 1e-12 C
+the whole-modulator run needed a third of the iterations. The tones bench with
+that setting kept every code at typical, but in the whole sign-off run at
+ss_cold and ss_hot it moved the held samples by up to 1 mV, the smallest
+decision margins fell from 17.7 to 0.8 mV at ss_cold, and two of the six codes
+at each corner moved by 1 LSB against the runs with the default tolerance. The
+setting was therefore not taken. With KLU and the lighter clkgen a fast-mode
+tone took 14 CPU minutes at typical (against 24 before), so the sign-off run
+stays over its budget of 200 CPU minutes, and the remaining cure is open.
 
 1.7 Decision margins lost in the held samples
 ---------------------------------------------

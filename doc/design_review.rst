@@ -11,6 +11,11 @@ failing case worked by hand or on an ideal loop model, and the plan was changed
 for every one. A second reading of the plan added cases R1 to R3. No limit of
 the specification was eased.
 
+The first landing (the whole modulator on first-cut transistors) was reviewed
+in turn, by one clean-clone CI run, a reading of the int1, OTA and sampler
+netlists and of the settling and loop benches, and the int1 settling waveform at
+ss_hot. That review added cases R4 to R10.
+
 2 Findings
 ==========
 
@@ -134,3 +139,64 @@ list of the sign-off configuration.
        tied to its reference; sump and sumn are each tied to VCMI.
      - mismatch bench measures the u1 left by a reset and adds 2e/(M c1) to
        the offset.
+   * - R4
+     - The sign-off run took 611 CPU minutes (114 minutes on 8 cores), which two
+       cores cannot finish within CI's 120 minutes, and the slow bench reached
+       its 100-minute limit on a loaded machine.
+     - serious
+     - KLU in the transient decks, a clkgen of 138 transistors in place of 370
+       with the controls updated on CLK's falling edge, a charge tolerance of
+       1 pC in the whole-modulator decks, and bench limits at twice the
+       measured wall time. Budget 200 CPU minutes.
+     - CI prints ngspice's CPU minutes for each bench and the process CPU
+       minutes of each configuration. @@CPU@@
+   * - R5
+     - Fast-mode code errors of 2 to 3 LSB followed one pattern per tone at
+       every corner, and without mismatch offset_q read +4.3 mV against -0.6 mV
+       on I.
+     - serious
+     - The output-side CI select gates kicked a charge that depends on the
+       state into a summing plate that was still connected. They now open one
+       delay tap after the summing-side switch.
+     - Row iq_offset_difference (mismatch bench without mismatch at four
+       corners, at most 1 mV); tones at four corners. @@R5@@
+   * - R6
+     - The held-sample ideal kept decision margins of 1.3 to 2.9 mV, not the
+       planned 4.8 mV, so a millivolt or a solver change moved codes.
+     - moderate
+     - Tones chosen by scripts/tone_scan.tcl for the margin left when every
+       held sample moves by up to 1.5 mV: 0.795 FS at 27, 153 and 297 degrees
+       (3.27 mV under every such shift, 19.9 mV for exact samples). Slow mode
+       uses 0.78 FS at 135 degrees.
+     - tones prints the smallest margin of each tone at each corner
+       (min_margin_mv); tests of the scan. @@R6@@
+   * - R7
+     - The kit's MIM subcircuit draws its mismatch from mult and ignores MF, so
+       an array of m = 10 drew once with one unit's sigma.
+     - moderate
+     - Every MIM array passes mult equal to its unit count.
+     - mismatch bench, 8 samples at tt. @@R7@@
+   * - R8
+     - The loop benches read @m device parameters for the headroom rows, which
+       an extracted, renumbered netlist does not have.
+     - serious
+     - Not fixed yet. It is needed only once int1 is drawn, and the int1 layout
+       is on the pending list.
+     - None yet.
+   * - R9
+     - Input-referred noise of 155 uV against the 100 uV stretch row, set by the
+       first OTA's low-frequency noise.
+     - minor
+     - Folding sinks 60/3 and input pair 60/1 in OTA1, larger compensation
+       capacitors.
+     - noise bench at four corners. @@R9@@
+   * - R10
+     - Conversions and the settling measurement started before the common
+       modes had settled, 80 mV off at ss_hot.
+     - moderate
+     - CMFB refresh capacitors twice the sense capacitors, so the common modes
+       settle before the first conversion. The mismatch bench starts from a
+       settled operating point. The loop benches repeat every set-up at the
+       clocked common modes.
+     - tones and slow print the common modes at the first sample, int1_settle
+       at the measured step; loop benches at the clocked levels. @@R10@@
