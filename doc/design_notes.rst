@@ -153,7 +153,8 @@ the whole-modulator run needed a third of the iterations. The tones bench with
 that setting kept every code at typical, but in the whole sign-off run at
 ss_cold and ss_hot it moved the held samples by up to 1 mV, the smallest
 decision margins fell from 17.7 to 0.8 mV at ss_cold, and two of the six codes
-at each corner moved by 1 LSB against the runs with the default tolerance. The
+at ss_cold and one at ss_hot moved by 1 LSB against runs with the default
+tolerance. The
 setting was therefore not taken. With KLU and the lighter clkgen a fast-mode
 tone took 14 CPU minutes at typical (against 24 before), so the sign-off run
 stays over its budget of 200 CPU minutes, and the remaining cure is open.
