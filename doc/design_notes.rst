@@ -322,8 +322,16 @@ integrator's gain, so OTA2 now runs at half width and half current. The int2
 cell draws 293 uW instead of 474 uW at tt. Its common-mode share is then only
 about 3.6 uA, a small difference of the sink, tail and top currents, and int2's
 output settles 50 mV below VCM at tt and 84 mV below at ff_cold. The loop
-benches repeat every set-up at these clocked levels and the rows hold there.
-The offset is still open.
+benches repeat every set-up at these clocked levels and the rows hold there
+(int2_loop at four corners in the stopped sign-off run). The offset is still
+open. The tones run at ff_cold with the default tolerances also found int2's
+outputs at 0 V from the operating point at the start of the run until 2.3 us,
+twelve clocks into the conversion, while a scratch run of the same circuit with
+another charge tolerance started int2 within 0.6 us. The operating point of the
+switched-capacitor CMFB is set only by gmin, because its sense node has no DC
+path, and the weaker common-mode share of the half-current OTA2 then needs
+microseconds to leave that state. This is open: the codes stayed within 1 LSB,
+but the conversion did not start from a settled state.
 
 3 Sample-and-hold and DAC
 =========================

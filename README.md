@@ -25,41 +25,41 @@ or fast mode (32 clocks per channel, 125 kS/s complex). Full scale is
 
 ## 1 Results
 
-The table below gives the figures of the last whole sign-off run on the
-schematic netlists (every block on transistors, junction areas and estimated
-wire loads, no layout yet). No figure comes from a model yet, because the
-real-number model is not written.
-The figures come from one whole run of `signoff run signoff/spoqi.toml` in a
-clean clone (`.ci/run`, 8 cores), except the first integrator's loop rows,
-which come from `signoff sim signoff/spoqi.toml int1_loop` at each corner
-after the bench's operating-point fix. The worst corner is named.
+The table below gives the figures on the schematic netlists (every block on
+transistors, junction areas and estimated wire loads, no layout yet). No figure
+comes from a model yet, because the real-number model is not written. Each
+figure names its run: `signoff sim signoff/spoqi.toml BENCH --corner C` of the
+bench alone (sim), or the sign-off run of this commit that was stopped after
+its deck benches had finished (run A). The worst corner is named.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| int1 loop gain over 0.8 Vpp output | at least 60 dB | 70.7 dB (ss_hot) | met, schematic |
-| int1 phase margin, differential | at least 55 deg | 76.0 deg (ss_hot) | met, schematic |
-| int1 phase margin, common mode | at least 55 deg | 63.3 deg (ss_hot) | met, schematic |
-| int2 loop gain over 0.8 Vpp output | at least 60 dB | 74.6 dB (ss_hot) | met, schematic |
-| int2 phase margin, differential | at least 55 deg | 77.5 deg (ss_hot) | met, schematic |
-| int2 phase margin, common mode | at least 55 deg | 69.1 deg (ss_hot) | met, schematic |
-| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 27.8 ns (ss_hot) | met, schematic |
-| Start-up to both common modes within 10 mV | at most 5 us | 2.20 us (tt) | met, schematic |
-| Fast mode, three tones, code against the ideal | at most 4 LSB | 3 LSB (tt, ss_hot) | met, schematic |
-| Slow mode, one tone, code against the ideal | at most 4 LSB | 2 LSB (tt) | met, schematic |
-| Supply power, slow mode | at most 2.5 mW | 1.19 mW (tt) | met, schematic |
-| Model codes against transistor codes | at most 2 LSB | not measured | pending: no model |
-| Model SNDR and image rejection | 48 dB, 40 dB | not measured | pending: no model |
-| Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | pending: not built |
-| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 154.9 uV (ss_hot) | missed, schematic |
-| Untrimmed offset, 3 sigma of 8 samples (stretch) | none | -35.1 to +27.1 mV | measured, schematic |
-| Untrimmed gain error, 3 sigma of 8 samples (stretch) | none | -0.35 to +0.78 % | measured, schematic |
+| Row | Limit | Worst (corner) | Run | Status |
+|---|---|---|---|---|
+| int1 loop gain over 0.8 Vpp output | at least 60 dB | 71.9 dB (ss_hot) | run A | met, schematic |
+| int1 phase margin, differential | at least 55 deg | 76.6 deg (ss_hot) | run A | met, schematic |
+| int1 phase margin, common mode | at least 55 deg | 69.0 deg (ss_hot) | run A | met, schematic |
+| int2 loop gain over 0.8 Vpp output | at least 60 dB | 75.0 dB (ss_hot) | run A | met, schematic |
+| int2 phase margin, differential | at least 55 deg | 81.7 deg (ss_hot) | run A | met, schematic |
+| int2 phase margin, common mode | at least 55 deg | 73.1 deg (ss_hot) | run A | met, schematic |
+| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 35.9 ns (ff_cold) | run A | met, schematic |
+| Fast mode, three tones, code against the ideal | at most 4 LSB | 1 LSB (ss_hot, ff_cold) | sim, each corner | met, schematic |
+| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.58 mV (ff_cold) | sim, each corner | met, schematic |
+| Start-up, slow-mode code, slow-mode power | 5 us, 4 LSB, 2.5 mW | not rerun before this commit | CI | met in the first landing |
+| int1 hold over 64 clocks (own rows) | at most 0.077 mV | see signoff/pending | sim, tt | pending |
+| Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
+| Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
+| Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
+| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 109.0 uV (ff_cold) | sim, each corner | missed, schematic |
+| Untrimmed offset, 3 sigma of 8 samples (stretch) | none | -30.1 to +20.5 mV | sim, tt | measured, schematic |
+| Untrimmed gain error, 3 sigma of 8 samples (stretch) | none | -0.148 to +0.021 % | sim, tt | measured, schematic |
 
-The project's own rows, from the same run, hold as well: held samples within
-1.47 mV of the source EMF (limit 4 mV), no decimator or first-decision miss,
-switch resistance 142 ohm in sh and 186 ohm in the DAC at ss_cold, a comparator
-that resolves an exact tie in 1.6 ns with a u2 weight of 1.94 to 2.01, and
-non-overlap gaps of 3.29 to 5.88 ns with every control edge at least 1.05 ns
-inside the gap.
+The test tones are 0.795 FS at 27, 153 and 297 degrees. With the samples held at
+each corner their decisions kept at least 7.5 mV from a tie (16.4 mV at tt), and
+the ideal codes from the held samples were 450/359, 78/359 and 359/78 at every
+corner, with the circuit's codes at most 1 LSB off. The common modes at the
+first sample of the conversion were 0.882 to 0.929 V for u1 and 0.538 to
+0.581 V for the summing nodes. At ff_cold int2's outputs sat at 0 V until
+2.3 us, into the conversion, after the operating point at the start of the run
+(doc/design_notes.rst, 2.13), so the settled start is not yet met there.
 
 ## 2 Getting started
 
@@ -75,7 +75,7 @@ make test     # the product code's tests
 `make tones` runs the whole modulator in fast mode on three 2 MHz tones at the
 typical corner and prints, for each tone, the I and Q codes of the circuit next
 to the ideal incremental modulator fed the samples that the circuit held. It
-takes about 30 minutes on three cores.
+takes about 15 minutes on three cores.
 
 `signoff` is the project's sign-off tool and the project needs it. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints the pending
@@ -93,8 +93,9 @@ The sources are arranged as follows.
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
-| `scripts/` | netlisting, the ideal reference, the held-sample measurement, noise arithmetic |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/` | netlisting, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
+| `signoff/` | sign-off configurations (modulator, drawn first integrator), the locked limits and the pending list |
+| `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
 | `tests/` | tests of the product code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
 
@@ -120,26 +121,33 @@ comparator input is named `bit_in`, since `bit` is a SystemVerilog keyword.
 |---|---|---|
 | clk, rst_n, mode | in | as above |
 | bit_in | in | comparator output q, sampled on the rising clock edge |
-| sel_d, swap_d, rst_d, first_d | out | controls for the next clock, retimed in clkgen |
+| sel_d, swap_d, rst_d, first_d | out | controls for the next clock, updated on the falling clock edge and applied by clkgen on p2's fall |
 | code_i, code_q | out | 12-bit codes, 0 to M(M+1)/2 |
 | valid | out | one-clock pulse with each new pair of codes |
 
 ## 5 Verification
 
 `.ci/run` installs the packages that it uses, builds every netlist and the
-logic image from source, runs `make test`, then `make signoff`, which runs
-`signoff run` whole and prints the pending list and the minutes of each check
-and bench.
+logic image from source, runs `make test`, then `make signoff`. That runs
+`signoff run` on signoff/int1.toml and signoff/spoqi.toml and prints the minutes
+of each check, ngspice's own CPU minutes for each bench (every deck leaves them
+in its run folder), the process CPU minutes of each configuration and their sum,
+and the pending list.
 
-In the clean-clone run above the spec check took 73 minutes on 8 cores. Its
-fault check was stopped unfinished after the first integrator's loop bench was
-mended, and the patched copy was then simulated alone at tt and ss_cold, where
-int1_phase_margin fell to 47.4 and 58.9 degrees. The three fast-mode tones run in
-parallel at each corner and each take about 25 CPU minutes. The slow-mode
-conversion is one run of about 50 CPU minutes and sets the end of the run. The
-whole run is about three times the 25 minutes planned, and a machine with two
-cores would need about four hours, so the run time stays an open item in the
-design notes.
+The first integrator has its own configuration of kind analog with the locked
+settling row. Until int1 is drawn it runs that row on the schematic and lists
+the drawn row as pending.
+
+The sign-off run is over its budget of 200 CPU minutes. A fast-mode tone now
+takes about 14 CPU minutes at typical (24 before the lighter clock generator),
+so the twelve tone runs alone take about 170. doc/design_notes.rst lists each
+lever that was measured and why the larger ones were not taken. The int1 hold
+bench runs at typical alone for the same reason.
+
+`make crossed` runs each block's shortest bench at the thirteen crossings of
+process, supply, temperature and passives that the four locked corners leave
+out, and `make tone-scan` lists the test tones with the largest decision margin
+under held-sample errors. Neither runs in CI.
 
 What is not built yet stands in `signoff/pending` with its reason: the
 real-number model and the rows that use it, the logic bench and flow, the int1
