@@ -67,9 +67,9 @@ list of the sign-off configuration.
      - The logic computes its controls one clock ahead, clkgen registers them on
        p2's falling edge, and the CI select is break-before-make.
      - clkgen_timing bench (every control edge inside the gap, break-before-make
-       time); tones at four corners. The int1 hold run (I and Q at +-0.3 V,
-       zero input, 64 clocks, drift under 0.1 LSB) is not built yet and is on
-       the pending list.
+       time); tones at four corners; int1_hold bench (I and Q near +-0.3 V,
+       zero net charge, 64 clocks, drift under 0.1 slow-mode LSB), run at
+       typical in CI. Its rows are missed and on the pending list.
    * - L3
      - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
        overdrive, so its Ron reaches tens of kilohms.
@@ -118,10 +118,12 @@ list of the sign-off configuration.
        on the edge that also makes p2 fall and clocks clkgen's flip-flops, so a
        slow p2 edge can take the next clock's value.
      - serious
-     - clkgen first captures the four controls on CLK's falling edge, then
-       applies them with the flip-flops on p2's falling edge.
+     - spoqi_seq updates the four controls on CLK's falling edge, and clkgen
+       applies them with its flip-flops on p2's falling edge, half a clock
+       later. This replaced a first fix that captured them in clkgen on CLK's
+       falling edge.
      - clkgen_timing bench with bridge-like inputs that change 0.5 to 3 ns after
-       CLK rises (wrong-clock count); tones at four corners.
+       CLK falls (wrong-clock count); tones at four corners.
    * - R2
      - With the swap pair wired straight, Cs holds +0.79, -0.79, +0.79 FS, the
        reference is fed the same wrong samples, and the code error stays near
@@ -149,7 +151,11 @@ list of the sign-off configuration.
        1 pC in the whole-modulator decks, and bench limits at twice the
        measured wall time. Budget 200 CPU minutes.
      - CI prints ngspice's CPU minutes for each bench and the process CPU
-       minutes of each configuration. @@CPU@@
+       minutes of each configuration.
+       The lighter clkgen and KLU cut a fast-mode tone from 24 to 14 CPU
+       minutes at typical; the run is still over its budget (design notes
+       1.6), and a larger charge tolerance that would have met it moved codes
+       at ss_cold and ss_hot.
    * - R5
      - Fast-mode code errors of 2 to 3 LSB followed one pattern per tone at
        every corner, and without mismatch offset_q read +4.3 mV against -0.6 mV
@@ -159,7 +165,9 @@ list of the sign-off configuration.
        state into a summing plate that was still connected. They now open one
        delay tap after the summing-side switch.
      - Row iq_offset_difference (mismatch bench without mismatch at four
-       corners, at most 1 mV); tones at four corners. @@R5@@
+       corners, at most 1 mV); tones at four corners.
+       Without mismatch the offsets now differ by 0.09 to 0.58 mV, and the
+       tones are within 1 LSB of the ideal at every corner.
    * - R6
      - The held-sample ideal kept decision margins of 1.3 to 2.9 mV, not the
        planned 4.8 mV, so a millivolt or a solver change moved codes.
@@ -169,13 +177,16 @@ list of the sign-off configuration.
        (3.27 mV under every such shift, 19.9 mV for exact samples). Slow mode
        uses 0.78 FS at 135 degrees.
      - tones prints the smallest margin of each tone at each corner
-       (min_margin_mv); tests of the scan. @@R6@@
+       (min_margin_mv); tests of the scan.
+       The held-sample margins read 7.5 mV (ff_cold) to 19.3 mV.
    * - R7
      - The kit's MIM subcircuit draws its mismatch from mult and ignores MF, so
        an array of m = 10 drew once with one unit's sigma.
      - moderate
      - Every MIM array passes mult equal to its unit count.
-     - mismatch bench, 8 samples at tt. @@R7@@
+     - mismatch bench, 8 samples at tt.
+       Offset 3 sigma -30.1 to +20.5 mV, gain error -0.148 to +0.021 %, in a
+       run that also had the select fix and the settled start.
    * - R8
      - The loop benches read @m device parameters for the headroom rows, which
        an extracted, renumbered netlist does not have.
@@ -189,7 +200,8 @@ list of the sign-off configuration.
      - minor
      - Folding sinks 60/3 and input pair 60/1 in OTA1, larger compensation
        capacitors.
-     - noise bench at four corners. @@R9@@
+     - noise bench at four corners.
+       83.9 uV (ss_cold) to 109.0 uV (ff_cold): still missed at three corners.
    * - R10
      - Conversions and the settling measurement started before the common
        modes had settled, 80 mV off at ss_hot.
@@ -199,4 +211,7 @@ list of the sign-off configuration.
        settled operating point. The loop benches repeat every set-up at the
        clocked common modes.
      - tones and slow print the common modes at the first sample, int1_settle
-       at the measured step; loop benches at the clocked levels. @@R10@@
+       at the measured step; loop benches at the clocked levels.
+       At ff_cold int2's outputs stayed at 0 V until 2.3 us in one tones run,
+       a start from the operating point of a CMFB node that only gmin sets;
+       this is open (design notes 2.13).
