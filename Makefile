@@ -4,7 +4,7 @@
 CELLS   := sh int1 int2 comp dac clkgen
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 
-.PHONY: all netlist cosim test tones signoff tone-scan crossed clean
+.PHONY: all netlist cosim test tones signoff tone-scan crossed hold clean
 
 all: netlist cosim
 
@@ -45,6 +45,9 @@ tone-scan:
 
 crossed: all
 	tclsh scripts/crossed.tcl
+
+hold: all
+	signoff sim signoff/outside/hold.toml int1_hold --corner tt
 
 clean:
 	rm -rf build

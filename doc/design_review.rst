@@ -68,8 +68,9 @@ list of the sign-off configuration.
        p2's falling edge, and the CI select is break-before-make.
      - clkgen_timing bench (every control edge inside the gap, break-before-make
        time); tones at four corners; int1_hold bench (I and Q near +-0.3 V,
-       zero net charge, 64 clocks, drift under 0.1 slow-mode LSB), run at
-       typical in CI. Its rows are missed and on the pending list.
+       zero net charge, 64 clocks, drift under 0.1 slow-mode LSB), run outside
+       CI by `make hold` for its CPU time. Its first run missed the rows by far,
+       before the select fix of R5, and it is on the pending list.
    * - L3
      - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
        overdrive, so its Ron reaches tens of kilohms.

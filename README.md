@@ -44,7 +44,7 @@ its deck benches had finished (run A). The worst corner is named.
 | Fast mode, three tones, code against the ideal | at most 4 LSB | 1 LSB (ss_hot, ff_cold) | sim, each corner | met, schematic |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.58 mV (ff_cold) | sim, each corner | met, schematic |
 | Start-up, slow-mode code, slow-mode power | 5 us, 4 LSB, 2.5 mW | not rerun before this commit | CI | met in the first landing |
-| int1 hold over 64 clocks (own rows) | at most 0.077 mV | see signoff/pending | sim, tt | pending |
+| int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 319 mV (ss_hot, before the select fix) | sim | pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
@@ -96,6 +96,7 @@ The sources are arranged as follows.
 | `scripts/` | netlisting, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
 | `signoff/` | sign-off configurations (modulator, drawn first integrator), the locked limits and the pending list |
 | `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
+| `signoff/outside/` | the int1 hold bench and its rows, run outside CI by `make hold` |
 | `tests/` | tests of the product code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
 
@@ -141,8 +142,10 @@ the drawn row as pending.
 The sign-off run is over its budget of 200 CPU minutes. A fast-mode tone now
 takes about 14 CPU minutes at typical (24 before the lighter clock generator),
 so the twelve tone runs alone take about 170. doc/design_notes.rst lists each
-lever that was measured and why the larger ones were not taken. The int1 hold
-bench runs at typical alone for the same reason.
+lever that was measured and why the larger ones were not taken. For the same
+reason the int1 hold bench, which takes over 45 CPU minutes at typical, is run
+outside CI by `make hold` (signoff/outside/hold.toml) and stays on the pending
+list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
 process, supply, temperature and passives that the four locked corners leave
