@@ -333,6 +333,20 @@ path, and the weaker common-mode share of the half-current OTA2 then needs
 microseconds to leave that state. This is open: the codes stayed within 1 LSB,
 but the conversion did not start from a settled state.
 
+2.14 Held state grows while the other channel runs
+-------------------------------------------------
+
+The first run of the int1 hold bench, on the circuit before the select fix of
+2.8, read drifts of +319 mV (I) and -318 mV (Q) over 64 clocks at ss_hot against
+0.077 mV. A scratch run at tt that printed u1 at the end of each phase showed
+the DAC steps exact (+-0.1668 V) and each held state moving away from zero by
+3.6 to 12.2 mV between the end of its channel's phase 2 and its next phase 1,
+about 3 % of the state per visit. Select edges sat at least 1.1 ns inside the
+gap, and leakage or charge shared between the pairs would have pulled the states
+together, so the select kick of 2.8 is the likely cause. The bench has not been
+run to its end since that fix, and it runs outside CI (`make hold`) because it
+takes over 45 CPU minutes at typical.
+
 3 Sample-and-hold and DAC
 =========================
 
