@@ -71,8 +71,8 @@ Cqb    qb     vss 10f
 Bcm1   cm1    0   V = (v(u1p) + v(u1n)) / 2
 Bcm2   cm2    0   V = (v(u2p) + v(u2n)) / 2
 
-* KLU takes less CPU than the default solver here
-.options klu
+* No KLU here: with it the supply ramp at ff_cold stopped at 1.3 ns on a
+* time step too small, while the default solver runs on
 
 .control
 set num_threads=1
