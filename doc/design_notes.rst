@@ -270,8 +270,11 @@ offset_q read +4.3 mV against -0.6 mV on I, and the Q reset residue of
 error in the loop, and the fast-mode codes of each tone moved in one pattern at
 every corner. The output-side gates now turn on with the select and open one
 delay tap after the summing-side switch, so the summing plate already floats
-when the output devices kick. Without mismatch the I and Q offsets now differ by
-0.09 to 0.58 mV over the four corners (mismatch bench at each corner).
+when the output devices kick. Without mismatch the I and Q offsets then differed by
+0.09 to 0.58 mV over the four corners (mismatch bench at each corner). After
+the lighter clkgen and the resized OTAs joined the same tree, the clean-clone
+CI run read 0.50, 0.75 and 0.24 mV at tt, ss_cold and ss_hot and 1.23 mV at
+ff_cold, over the own row's 1 mV. What adds the rest at ff_cold is open.
 
 2.9 Noise of the first OTA's folding sinks
 ------------------------------------------

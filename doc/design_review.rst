@@ -167,8 +167,11 @@ list of the sign-off configuration.
        delay tap after the summing-side switch.
      - Row iq_offset_difference (mismatch bench without mismatch at four
        corners, at most 1 mV); tones at four corners.
-       Without mismatch the offsets now differ by 0.09 to 0.58 mV, and the
-       tones are within 1 LSB of the ideal at every corner.
+       Without mismatch the offsets differed by 0.09 to 0.58 mV with the fix
+       alone, and by 0.24 to 0.75 mV at tt, ss_cold and ss_hot but 1.23 mV at
+       ff_cold in the clean-clone CI run of the merged circuits, so the row is
+       pending at ff_cold. The tones are within 1 LSB of the ideal at every
+       corner.
    * - R6
      - The held-sample ideal kept decision margins of 1.3 to 2.9 mV, not the
        planned 4.8 mV, so a millivolt or a solver change moved codes.

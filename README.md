@@ -29,8 +29,9 @@ The table below gives the figures on the schematic netlists (every block on
 transistors, junction areas and estimated wire loads, no layout yet). No figure
 comes from a model yet, because the real-number model is not written. Each
 figure names its run: `signoff sim signoff/spoqi.toml BENCH --corner C` of the
-bench alone (sim), or the sign-off run of this commit that was stopped after
-its deck benches had finished (run A). The worst corner is named.
+bench alone (sim), the sign-off run of this commit that was stopped after its
+deck benches had finished (run A), or the clean-clone CI run of the same
+circuits (CI run). The worst corner is named.
 
 | Row | Limit | Worst (corner) | Run | Status |
 |---|---|---|---|---|
@@ -42,7 +43,7 @@ its deck benches had finished (run A). The worst corner is named.
 | int2 phase margin, common mode | at least 55 deg | 73.1 deg (ss_hot) | run A | met, schematic |
 | int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 35.9 ns (ff_cold) | run A | met, schematic |
 | Fast mode, three tones, code against the ideal | at most 4 LSB | 1 LSB (ss_hot, ff_cold) | sim, each corner | met, schematic |
-| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.58 mV (ff_cold) | sim, each corner | met, schematic |
+| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 1.23 mV (ff_cold) | CI run | missed at ff_cold, pending |
 | Start-up, slow-mode code, slow-mode power | 5 us, 4 LSB, 2.5 mW | not rerun before this commit | CI | met in the first landing |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 319 mV (ss_hot, before the select fix) | sim | pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
