@@ -44,7 +44,9 @@ circuits (CI run). The worst corner is named.
 | int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 35.9 ns (ff_cold) | run A | met, schematic |
 | Fast mode, three tones, code against the ideal | at most 4 LSB | 1 LSB (ss_hot, ff_cold) | sim, each corner | met, schematic |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 1.23 mV (ff_cold) | CI run | missed at ff_cold, pending |
-| Start-up, slow-mode code, slow-mode power | 5 us, 4 LSB, 2.5 mW | not rerun before this commit | CI | met in the first landing |
+| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | CI run | met, schematic |
+| Supply power, slow mode | at most 2.5 mW | 0.98 mW (tt) | CI run | met, schematic |
+| Start-up to both common modes within 10 mV | at most 5 us | not finished before this commit | CI | met in the first landing |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 319 mV (ss_hot, before the select fix) | sim | pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
