@@ -142,9 +142,11 @@ reference run that was started alongside it.
      - u1 moved by up to 0.29 mV, not taken (see below)
 
 KLU gained less here than the 1.64 of the review's slow-mode run. It is kept in
-every transient deck but the start-up bench, whose supply ramp at ff_cold
-stopped at 1.3 ns on a time step too small with KLU (seen in a clean-clone CI
-run), and it stays out of the .noise decks.
+every transient deck but the start-up bench. There, with KLU, the supply ramp at
+ff_cold stopped at 1.3 ns on a time step too small and the other corners ran
+past 47 CPU minutes (clean-clone CI run), while the same ff_cold deck without KLU
+settled in 1.32 us with 26 settled clocks left in about 20 minutes. KLU stays
+out of the .noise decks.
 
 About 90 % of the 620 time points of a clock fall in the 8 ns after each CLK
 edge, at 15 to 35 ps apart, while the clkgen gates, the comparator and the

@@ -46,7 +46,7 @@ circuits (CI run). The worst corner is named.
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 1.23 mV (ff_cold) | CI run | missed at ff_cold, pending |
 | Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | CI run | met, schematic |
 | Supply power, slow mode | at most 2.5 mW | 0.98 mW (tt) | CI run | met, schematic |
-| Start-up to both common modes within 10 mV | at most 5 us | not finished before this commit | CI | met in the first landing |
+| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us at ff_cold, 26 settled clocks left; other corners not rerun on this deck | ngspice on the CI run's ff_cold deck without KLU | met at ff_cold, schematic |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 319 mV (ss_hot, before the select fix) | sim | pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
