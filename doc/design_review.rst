@@ -147,10 +147,10 @@ list of the sign-off configuration.
        cores cannot finish within CI's 120 minutes, and the slow bench reached
        its 100-minute limit on a loaded machine.
      - serious
-     - KLU in the transient decks, a clkgen of 138 transistors in place of 370
-       with the controls updated on CLK's falling edge, a charge tolerance of
-       1 pC in the whole-modulator decks, and bench limits at twice the
-       measured wall time. Budget 200 CPU minutes.
+     - KLU in the transient decks but the start-up bench, a clkgen of 138
+       transistors in place of 370 with the controls updated on CLK's falling
+       edge, and bench limits for a loaded machine. Budget 200 CPU minutes, not
+       yet met.
      - CI prints ngspice's CPU minutes for each bench and the process CPU
        minutes of each configuration.
        The lighter clkgen and KLU cut a fast-mode tone from 24 to 14 CPU
