@@ -144,11 +144,11 @@ the drawn row as pending.
 
 The sign-off run is over its budget of 200 CPU minutes. A fast-mode tone now
 takes about 14 CPU minutes at typical (24 before the lighter clock generator),
-so the twelve tone runs took 203 CPU minutes in a clean-clone run on 8 cores. doc/design_notes.rst lists each
-lever that was measured and why the larger ones were not taken. For the same
-reason the int1 hold bench, which takes over 45 CPU minutes at typical, is run
-outside CI by `make hold` (signoff/outside/hold.toml) and stays on the pending
-list.
+so the twelve tone runs took 203 CPU minutes in a clean-clone run on 8 cores.
+doc/design_notes.rst lists each lever that was measured and why the larger ones
+were not taken. For the same reason the int1 hold bench, which takes over
+45 CPU minutes at typical, is run outside CI by `make hold`
+(signoff/outside/hold.toml) and stays on the pending list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
 process, supply, temperature and passives that the four locked corners leave
