@@ -183,7 +183,7 @@ test measure-common-modes {the mean of each pair at a time, pair by pair} -body 
 } -result {first 0.950 second 0.750}
 
 test measure-common-modes-missing {a pair whose net was not saved fails} -body {
-    set folder [file join [temporaryDirectory] spoqi_cm_missing]
+    set folder [makeDirectory run_cm_missing]
     write_run $folder {0.4 0.4 0.4 0.4} {1 1 0 1} {2 2}
     measure::from_run $folder $signals 0.9 2 {constant_emf 0.4} {u1 v(u1p) v(u1n)}
 } -returnCodes error -match glob -result "*has no column v(u1p)*"
