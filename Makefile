@@ -3,10 +3,12 @@
 # ==============================================================================
 CELLS   := sh int1 int2 comp dac clkgen
 SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
+LAYOUT  := $(wildcard layout/*.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim test tones signoff tone-scan crossed hold clean
+.PHONY: all netlist cosim layout layout-png test tones signoff tone-scan crossed hold clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # ------------------------------------------------------------------------------
 # Schematics
@@ -15,6 +17,20 @@ netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: $(SOURCES)
 	tclsh scripts/netlist.tcl $*
+
+# ------------------------------------------------------------------------------
+# First integrator layout
+# ------------------------------------------------------------------------------
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 \
+		|| { tail -20 build/layout.log; exit 1; }
+	test -s $@
+
+# The picture in doc/ is committed; this remakes it
+layout-png: build/layout/int1.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
 
 # ------------------------------------------------------------------------------
 # Sequencer for the transient

@@ -125,14 +125,6 @@ C {devices/lab_pin.sym} 360 670 0 1 {name=l87 lab=oin}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l88 lab=rib}
 C {devices/lab_pin.sym} 360 610 0 1 {name=l89 lab=vcm}
 C {devices/lab_pin.sym} 360 640 0 1 {name=l90 lab=vdd}
-C {devices/capa.sym} 680 640 0 0 {name=CwIP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 610 0 0 {name=l91 lab=sip}
-C {devices/lab_pin.sym} 680 670 0 0 {name=l92 lab=vss}
-T {wire load estimate} 720 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 640 0 0 {name=CwIN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 610 0 0 {name=l93 lab=sin}
-C {devices/lab_pin.sym} 1020 670 0 0 {name=l94 lab=vss}
-T {wire load estimate} 1060 580 0 0 0.2 0.2 {}
 T {CI_Q pair} -100 740 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=CQP model=cap_mim_m3_1 W=10.8 L=10.8 MF=10 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
@@ -207,14 +199,6 @@ C {devices/lab_pin.sym} 360 1270 0 1 {name=l143 lab=oqn}
 C {devices/lab_pin.sym} 320 1240 0 0 {name=l144 lab=rqb}
 C {devices/lab_pin.sym} 360 1210 0 1 {name=l145 lab=vcm}
 C {devices/lab_pin.sym} 360 1240 0 1 {name=l146 lab=vdd}
-C {devices/capa.sym} 680 1240 0 0 {name=CwQP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 1210 0 0 {name=l147 lab=sqp}
-C {devices/lab_pin.sym} 680 1270 0 0 {name=l148 lab=vss}
-T {wire load estimate} 720 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 1240 0 0 {name=CwQN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 1210 0 0 {name=l149 lab=sqn}
-C {devices/lab_pin.sym} 1020 1270 0 0 {name=l150 lab=vss}
-T {wire load estimate} 1060 1180 0 0 0.2 0.2 {}
 T {Summing-node reset} -100 1340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=M5P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l151 lab=sump}
@@ -227,39 +211,6 @@ C {devices/lab_pin.sym} 360 1410 0 1 {name=l155 lab=sumn}
 C {devices/lab_pin.sym} 320 1440 0 0 {name=l156 lab=rs}
 C {devices/lab_pin.sym} 360 1470 0 1 {name=l157 lab=vcmi}
 C {devices/lab_pin.sym} 360 1440 0 1 {name=l158 lab=vss}
-T {Wire loads} -100 1540 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 1640 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l159 lab=sump}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l160 lab=vss}
-T {wire load estimate} 40 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 340 1640 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 340 1610 0 0 {name=l161 lab=sumn}
-C {devices/lab_pin.sym} 340 1670 0 0 {name=l162 lab=vss}
-T {wire load estimate} 380 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 1640 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 1610 0 0 {name=l163 lab=outp}
-C {devices/lab_pin.sym} 680 1670 0 0 {name=l164 lab=vss}
-T {wire load estimate} 720 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 1640 0 0 {name=Cw4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 1610 0 0 {name=l165 lab=outn}
-C {devices/lab_pin.sym} 1020 1670 0 0 {name=l166 lab=vss}
-T {wire load estimate} 1060 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1360 1640 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1360 1610 0 0 {name=l167 lab=aop}
-C {devices/lab_pin.sym} 1360 1670 0 0 {name=l168 lab=vss}
-T {wire load estimate} 1400 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1640 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 1610 0 0 {name=l169 lab=aon}
-C {devices/lab_pin.sym} 1700 1670 0 0 {name=l170 lab=vss}
-T {wire load estimate} 1740 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1840 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1810 0 0 {name=l171 lab=p1}
-C {devices/lab_pin.sym} 0 1870 0 0 {name=l172 lab=vss}
-T {wire load estimate, clock lines} 40 1780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 340 1840 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 340 1810 0 0 {name=l173 lab=p2}
-C {devices/lab_pin.sym} 340 1870 0 0 {name=l174 lab=vss}
-T {wire load estimate} 380 1780 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=sump}
 C {devices/iopin.sym} -400 -100 0 0 {name=p2 lab=sumn}
 C {devices/opin.sym} -400 -80 0 0 {name=p3 lab=aop}

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 200 40 0 1 {name=l7 lab=cmref}
 C {devices/lab_pin.sym} 200 60 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 200 80 0 1 {name=l9 lab=vss}
 T {sump drives aop in the opposite sense} 40 -20 0 0 0.2 0.2 {}
-C {int_cmfb.sym} 780 40 0 0 {name=X2}
+C {int2_cmfb.sym} 780 40 0 0 {name=X2}
 C {devices/lab_pin.sym} 680 -40 0 0 {name=l10 lab=outp}
 C {devices/lab_pin.sym} 680 -20 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l12 lab=cmref}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 680 100 0 0 {name=l17 lab=p2b}
 C {devices/lab_pin.sym} 880 -40 0 1 {name=l18 lab=cmc}
 C {devices/lab_pin.sym} 880 -20 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l20 lab=vss}
-C {int_ctrl.sym} 1460 40 0 0 {name=X3}
+C {int2_ctrl.sym} 1460 40 0 0 {name=X3}
 C {devices/lab_pin.sym} 1560 -80 0 1 {name=lx1 lab=p1b}
 C {devices/lab_pin.sym} 1560 -60 0 1 {name=lx2 lab=p2b}
 C {devices/lab_pin.sym} 1560 -40 0 1 {name=lx3 lab=si}

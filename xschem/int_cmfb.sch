@@ -104,10 +104,6 @@ C {devices/lab_pin.sym} 360 1070 0 1 {name=l69 lab=bn}
 C {devices/lab_pin.sym} 320 1040 0 0 {name=l70 lab=p2b}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l71 lab=cmc}
 C {devices/lab_pin.sym} 360 1040 0 1 {name=l72 lab=vdd}
-C {devices/capa.sym} 680 1040 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 1010 0 0 {name=l73 lab=cmc}
-C {devices/lab_pin.sym} 680 1070 0 0 {name=l74 lab=vss}
-T {wire load estimate} 720 980 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -400 -100 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=cmref}

@@ -185,22 +185,6 @@ C {devices/lab_pin.sym} 1720 1070 0 1 {name=l133 lab=rq}
 C {devices/lab_pin.sym} 1680 1040 0 0 {name=l134 lab=rqb}
 C {devices/lab_pin.sym} 1720 1010 0 1 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 1720 1040 0 1 {name=l136 lab=vdd}
-C {devices/capa.sym} 0 1240 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1210 0 0 {name=l137 lab=si}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l138 lab=vss}
-T {wire load estimate, select lines} 40 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 340 1240 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 340 1210 0 0 {name=l139 lab=sq}
-C {devices/lab_pin.sym} 340 1270 0 0 {name=l140 lab=vss}
-T {wire load estimate} 380 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 1240 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 1210 0 0 {name=l141 lab=sib}
-C {devices/lab_pin.sym} 680 1270 0 0 {name=l142 lab=vss}
-T {wire load estimate} 720 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 1240 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 1210 0 0 {name=l143 lab=sqb}
-C {devices/lab_pin.sym} 1020 1270 0 0 {name=l144 lab=vss}
-T {wire load estimate} 1060 1180 0 0 0.2 0.2 {}
 T {Select hold-off: the pair stays off the OTA from p1 falling to the end of a reset clock,} -100 1480 0 0 0.4 0.4 {}
 T {because p2 falls in the gap before clkgen has cleared rst and changed sel} -100 1510 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M13NA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -354,22 +338,6 @@ C {devices/lab_pin.sym} 1680 2400 0 0 {name=lo94 lab=oq}
 C {devices/lab_pin.sym} 1720 2430 0 1 {name=lo95 lab=oqb}
 C {devices/lab_pin.sym} 1720 2400 0 1 {name=lo96 lab=vdd}
 T {drives up to 2 x 100 um of PMOS gate} 1400 2340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2600 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2570 0 0 {name=lo97 lab=oi}
-C {devices/lab_pin.sym} 0 2630 0 0 {name=lo98 lab=vss}
-T {wire load estimate, output-side select lines} 40 2540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 340 2600 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 340 2570 0 0 {name=lo99 lab=oib}
-C {devices/lab_pin.sym} 340 2630 0 0 {name=lo100 lab=vss}
-T {wire load estimate} 380 2540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 2600 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 2570 0 0 {name=lo101 lab=oq}
-C {devices/lab_pin.sym} 680 2630 0 0 {name=lo102 lab=vss}
-T {wire load estimate} 720 2540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 2600 0 0 {name=Cw8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 2570 0 0 {name=lo103 lab=oqb}
-C {devices/lab_pin.sym} 1020 2630 0 0 {name=lo104 lab=vss}
-T {wire load estimate} 1060 2540 0 0 0.2 0.2 {}
 T {The output-side gates open one delay tap after the summing-side switch. A kick from the output} -100 2700 0 0 0.4 0.4 {}
 T {devices then finds the summing plate already floating, so the pair keeps its charge.} -100 2730 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -120 0 0 {name=p1 lab=p1}
