@@ -39,8 +39,8 @@ namespace eval int1_ci {
     variable pin_bottom   55.0
     variable pin_pitch    2.0
 
-    variable top_nets     {sip sin sqp sqn}
-    variable bottom_nets  {oip oin oqp oqn}
+    variable top_nets     {sip sqp sqn sin}
+    variable bottom_nets  {oip oqp oqn oin}
 
     # A = CIP, B = CIN, C = CQP, D = CQN; rows run bottom to top, and the
     # pattern is point symmetric about the array centre.
