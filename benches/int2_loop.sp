@@ -11,6 +11,7 @@ int2_loop -- second-integrator Tian loop gain and phase margin
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
 Vdd      vdd      0   {vdd}
+.csparam supply = {vdd}
 Vss      vss      0   0
 Vvcm     vcm_s    0   0.9
 Rvcm     vcm_s    vcm 10
@@ -72,48 +73,8 @@ Lcm      servo_cm xdut.cmc 1e15
 
 .control
 set num_threads=1
-save outp outn vcm vdd vprobep#branch vproben#branch
+save outp outn vprobep#branch vproben#branch
 
-* ------------------------------------------------------------------------------
-* Operating point: current-source headroom and output quiescent current
-* ------------------------------------------------------------------------------
-set headroom_all = 1000
-foreach setup 0 1
-  if $setup = 1
-    alter vsumcm dc = 0.04
-    alter voutcm dc = -0.085
-    alter vpull dc = 100
-  end
-  op
-  let h_tail  = abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let h_sink  = abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-  let h_top   = abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let h_topcm = abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let h_vfn   = abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x1.xm29.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let h_vfp   = abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x1.xm32.msky130_fd_pr__nfet_01v8[vdsat])
-  let headroom = min(min(min(h_tail, h_sink), min(h_top, h_topcm)), min(h_vfn, h_vfp))
-  let iq_ua   = 1e6 * abs(@m.xdut.x1.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
-  let outcm_mv = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcm))
-  if $setup = 0
-    echo "headroom_tail_v = $&h_tail"
-    echo "headroom_sink_v = $&h_sink"
-    echo "headroom_top_v = $&h_top"
-    echo "headroom_top_cmfb_v = $&h_topcm"
-    echo "headroom_vfn_source_v = $&h_vfn"
-    echo "headroom_vfp_sink_v = $&h_vfp"
-    echo "output_iq_ua = $&iq_ua"
-    echo "outcm_error_mv = $&outcm_mv"
-    let vsup = v(vdd)
-    set supply = $&vsup
-  else
-    echo "clocked_headroom_v = $&headroom"
-    echo "clocked_outcm_mv = $&outcm_mv"
-  end
-  let headroom = min(headroom, $headroom_all)
-  set headroom_all = $&headroom
-  destroy all
-end
-echo "headroom_v = $headroom_all"
 let gain_worst = 1000
 let pm_worst = 1000
 let cm_pm_worst = 1000
@@ -135,17 +96,17 @@ foreach setup 0 1
   end
   foreach phase 1 2
     if $phase = 1
-      alter vp1 dc = $supply
+      alter vp1 dc = $&supply
       alter vp1b dc = 0
       alter vp2 dc = 0
-      alter vp2b dc = $supply
+      alter vp2b dc = $&supply
       alter vlatch dc = 0
     else
       alter vp1 dc = 0
-      alter vp1b dc = $supply
-      alter vp2 dc = $supply
+      alter vp1b dc = $&supply
+      alter vp2 dc = $&supply
       alter vp2b dc = 0
-      alter vlatch dc = $supply
+      alter vlatch dc = $&supply
     end
     foreach level -0.4 0 0.4
       alter vtarget dc = $level

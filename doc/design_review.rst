@@ -84,8 +84,9 @@ list of the sign-off configuration.
      - moderate
      - The class-AB bias never stacks two PMOS VSG in one well, and every
        current source keeps 0.15 V.
-     - int1_loop and int2_loop print the headroom of each current source and
-       the output quiescent current at every corner.
+     - The headroom bench prints the headroom of each current source and the
+       output quiescent current of both OTAs at every corner (rows
+       int1_headroom and int2_headroom).
    * - B3
      - Two-stage settling planned at 60 degrees needs 55 ns at ss_hot.
      - serious
@@ -195,9 +196,14 @@ list of the sign-off configuration.
      - The loop benches read @m device parameters for the headroom rows, which
        an extracted, renumbered netlist does not have.
      - serious
-     - Not fixed yet. It is needed only once int1 is drawn, and the int1 layout
-       is on the pending list.
-     - None yet.
+     - The headroom and output quiescent current moved to a headroom bench that
+       holds each integrator in the circuit of its loop bench at both
+       common-mode set-ups. It runs on the schematics alone, in a sign-off
+       configuration of its own, and the loop benches now probe only nets.
+     - Rows int1_headroom and int2_headroom, from the headroom bench at four
+       corners on the schematics, and int1_loop on the extracted int1.
+       The smallest headroom is 0.157 V for int1 and 0.153 V for int2, both at
+       ss_cold, equal to the figures the loop benches gave before the move.
    * - R9
      - Input-referred noise of 155 uV against the 100 uV stretch row, set by the
        first OTA's low-frequency noise.
