@@ -72,6 +72,23 @@ Xdut     sump sumn outp outn outp outn p1 p2 sel selb rst vcm vcmi ibias1 vdd vs
 Xint2    outp outn u2p u2n u2p u2n p1 p2 sel selb rst vcm vcmi ibias2 vdd vss int2
 Xcomp    outp outn u2p u2n latch first qc qbc vdd vss comp
 
+* ------------------------------------------------------------------------------
+* Settled common mode at the start
+* ------------------------------------------------------------------------------
+* Until 1 ns each CMFB sense node is held where its refresh charge settles
+* (outcm - cmc = VCM - cmref), which the operating point alone would leave to
+* gmin. From 2 ns the hold carries no current.
+Vsettle  settle    0   PWL(0 1 1n 1 2n 0)
+Bsettle1 xdut.cmc  0   i='v(settle) * (v(xdut.cmc) - v(xdut.cmref) - (v(outp) + v(outn)) / 2 + v(vcm))'
+Bsettle2 xint2.cmc 0   i='v(settle) * (v(xint2.cmc) - v(xint2.cmref) - (v(u2p) + v(u2n)) / 2 + v(vcm))'
+
+* Both CI pairs of each integrator start with their reset charge, because the
+* operating point leaves the plates of a pair that is not in reset to gmin.
+.ic v(xdut.sip)=0.55  v(xdut.sin)=0.55  v(xdut.sqp)=0.55  v(xdut.sqn)=0.55
++   v(xdut.oip)=0.9   v(xdut.oin)=0.9   v(xdut.oqp)=0.9   v(xdut.oqn)=0.9
++   v(xint2.sip)=0.55 v(xint2.sin)=0.55 v(xint2.sqp)=0.55 v(xint2.sqn)=0.55
++   v(xint2.oip)=0.9  v(xint2.oin)=0.9  v(xint2.oqp)=0.9  v(xint2.oqn)=0.9
+
 * KLU takes less CPU than the default solver here
 .options klu
 

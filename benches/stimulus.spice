@@ -40,3 +40,23 @@ Vinn  inn_s 0 sin(0.9 {-amp / 2} 2meg 0 0 {phase})
 Rinn  inn_s inn 100
 
 Xmod  inp inn clk rst_n mode vcm vcmi refp refn ibias1 ibias2 vdd vss modulator
+
+* Settled common mode at the start
+* The CMFB sense nodes have no DC path, so the operating point would leave each
+* cmc where gmin puts it. Until 1 ns each cmc is held where its refresh charge
+* settles (outcm - cmc = VCM - cmref), and from 2 ns the hold carries no current.
+* A source does this because the d_cosim logic cannot be restarted after op and
+* reset, which .ic with a measured cmref would need.
+Vsettle  settle 0 pwl(0 1 1n 1 2n 0)
+Bsettle1 xmod.xint1.cmc 0 i='v(settle) * (v(xmod.xint1.cmc) - v(xmod.xint1.cmref)
++        - (v(xmod.u1p) + v(xmod.u1n)) / 2 + v(vcm))'
+Bsettle2 xmod.xint2.cmc 0 i='v(settle) * (v(xmod.xint2.cmc) - v(xmod.xint2.cmref)
++        - (v(xmod.u2p) + v(xmod.u2n)) / 2 + v(vcm))'
+
+* Both CI pairs of each integrator start with their reset charge. The operating
+* point holds only one pair in reset, and the plates of the other, left to gmin,
+* upset both CMFBs in the second reset clock for several clocks.
+.ic v(xmod.xint1.sip)=0.55 v(xmod.xint1.sin)=0.55 v(xmod.xint1.sqp)=0.55 v(xmod.xint1.sqn)=0.55
++   v(xmod.xint1.oip)=0.9  v(xmod.xint1.oin)=0.9  v(xmod.xint1.oqp)=0.9  v(xmod.xint1.oqn)=0.9
++   v(xmod.xint2.sip)=0.55 v(xmod.xint2.sin)=0.55 v(xmod.xint2.sqp)=0.55 v(xmod.xint2.sqn)=0.55
++   v(xmod.xint2.oip)=0.9  v(xmod.xint2.oin)=0.9  v(xmod.xint2.oqp)=0.9  v(xmod.xint2.oqn)=0.9

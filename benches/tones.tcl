@@ -25,16 +25,18 @@ set tones     {27 153 297}
 set amplitude [expr {0.795 * 0.8}]
 set frequency 2e6
 set m         32
-set release   0.52e-6
-set stop      9.0e-6
+set release   5e-9
 
 # Clock 0 of the first conversion starts at the third rising edge after
-# release (10 ns + 7 x 125 ns). Its sample is taken when p1e falls, some
-# nanoseconds after CLK's falling edge at 947.75 ns; a short run with rst_n
-# held low measures that delay at this corner so that the tones land on their
-# planned phases.
-set clock_fall 72.75e-9
-set first_fall 947.75e-9
+# release, 260 ns with rst_n rising before the first edge at 10 ns. Its sample
+# is taken when p1e falls, some nanoseconds after CLK's falling edge; a short
+# run with rst_n held low measures that delay at this corner so that the tones
+# land on their planned phases. The run stops one clock after the conversion,
+# once the logic has written the codes.
+set clock_fall  72.75e-9
+set first_clock [expr {int(ceil(($release - 10e-9) / 125e-9)) + 2}]
+set first_fall  [expr {$clock_fall + $first_clock * 125e-9}]
+set stop        [expr {10e-9 + ($first_clock + 2 * $m + 1) * 125e-9}]
 
 # Cs plates inside sh, sampling side then summing side, p then n
 set plates {xmod.xsh.sample_p xmod.xsh.sample_n xmod.xsh.top_p xmod.xsh.top_n}
@@ -65,6 +67,9 @@ proc write_deck {path title params control} {
     puts $fd ".save [join [concat $saved $cm_nodes]]"
     puts $fd ".control"
     puts $fd "set num_threads=1"
+    # ngspice drops trtol to 1 in any deck with XSPICE devices; xtrtol gives
+    # back the default of the decks without logic (design notes, 1.10)
+    puts $fd "set xtrtol=7"
     puts $fd "set wr_singlescale"
     puts $fd "set wr_vecnames"
     puts $fd "option numdgt=9"

@@ -150,14 +150,18 @@ list of the sign-off configuration.
      - serious
      - KLU in the transient decks but the start-up bench, a clkgen of 138
        transistors in place of 370 with the controls updated on CLK's falling
-       edge, and bench limits for a loaded machine. Budget 200 CPU minutes, not
-       yet met.
+       edge, and bench limits for a loaded machine. ngspice lowers trtol to 1
+       in any deck with XSPICE devices; the tones and slow decks restore 7 with
+       `set xtrtol=7`, and their conversions start 625 ns earlier from settled
+       common modes.
      - CI prints ngspice's CPU minutes for each bench and the process CPU
        minutes of each configuration.
        The lighter clkgen and KLU cut a fast-mode tone from 24 to 14 CPU
        minutes at typical; the run is still over its budget (design notes
        1.6), and a larger charge tolerance that would have met it moved codes
-       at ss_cold and ss_hot.
+       at ss_cold and ss_hot. With xtrtol = 7 a tone takes about 9 CPU
+       minutes at tt on the extracted int1 (sim), and one of six compared codes
+       moved by 1 LSB toward the ideal (design notes 1.10).
    * - R5
      - Fast-mode code errors of 2 to 3 LSB followed one pattern per tone at
        every corner, and without mismatch offset_q read +4.3 mV against -0.6 mV
@@ -172,7 +176,10 @@ list of the sign-off configuration.
        alone, and by 0.24 to 0.75 mV at tt, ss_cold and ss_hot but 1.23 mV at
        ff_cold in the clean-clone CI run of the merged circuits, so the row is
        pending at ff_cold. The tones are within 1 LSB of the ideal at every
-       corner.
+       corner. On the drawn int1 the first-cut order of the CI buses read
+       4.68 mV at tt. With the buses in mirror order and the p and n wiring
+       drawn symmetric it reads 0.43 to 0.54 mV at tt, ss_cold and ss_hot and
+       0.01 mV at ff_cold (design notes 5.2), and the row is met.
    * - R6
      - The held-sample ideal kept decision margins of 1.3 to 2.9 mV, not the
        planned 4.8 mV, so a millivolt or a solver change moved codes.
@@ -211,7 +218,8 @@ list of the sign-off configuration.
      - Folding sinks 60/3 and input pair 60/1 in OTA1, larger compensation
        capacitors.
      - noise bench at four corners.
-       83.9 uV (ss_cold) to 109.0 uV (ff_cold): still missed at three corners.
+       83.9 uV (ss_cold) to 109.0 uV (ff_cold): still missed at three corners,
+       and 117 uV at tt on the extracted int1.
    * - R10
      - Conversions and the settling measurement started before the common
        modes had settled, 80 mV off at ss_hot.
@@ -219,9 +227,12 @@ list of the sign-off configuration.
      - CMFB refresh capacitors twice the sense capacitors, so the common modes
        settle before the first conversion. The mismatch bench starts from a
        settled operating point. The loop benches repeat every set-up at the
-       clocked common modes.
+       clocked common modes. The tones, slow and int1_settle benches hold each
+       CMFB sense node at its settled level through the operating point and
+       start every CI plate at its reset level, so the reset clocks need no
+       lead (design notes 1.9).
      - tones and slow print the common modes at the first sample, int1_settle
        at the measured step; loop benches at the clocked levels.
-       At ff_cold int2's outputs stayed at 0 V until 2.3 us in one tones run,
-       a start from the operating point of a CMFB node that only gmin sets;
-       this is open (design notes 2.13).
+       At ff_cold u2's common mode at the first sample now reads 0.798 V
+       (0 V before) on the extracted int1 (sim); it still rises to 0.822 V
+       during the conversion while int2's summing nodes settle.

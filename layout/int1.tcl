@@ -30,15 +30,24 @@ namespace eval int1 {
         vdd {247.5 250}
     }
 
-    # Horizontal tracks (metal3)
+    # The p half of each switch column lies below this line and the n half
+    # above it, drawn as its mirror image, so that the two plates of a CI pair
+    # and their switches see the same wiring. It is also the centre of the CI
+    # array's pins.
+    variable mirror_y 158.0
+
+    # Horizontal tracks (metal3). A pair is flanked by a static net on both
+    # sides; tracks sharing a height lie apart in x.
     variable lower_tracks {
-        aop   91.0
-        aon   91.8
-        cmc   92.6
-        cmref 93.4
-        sump  94.2
-        sumn  95.0
-        vcmi  95.8
+        cmref   91.0
+        aop     91.8
+        aon     92.6
+        cmref:b 93.4
+        vcmi:b  93.4
+        cmc     94.2
+        sump    94.2
+        sumn    95.0
+        vcmi    95.8
     }
     variable upper_tracks {
         si    217.2
@@ -59,47 +68,79 @@ namespace eval int1 {
         p2    282.0
     }
     variable output_joins {
+        vcm:b 102.2
         outp  103.0
         outn  103.8
         vcm   104.6
     }
 
     # Vertical lanes (metal4). A net used in more than one column gets a lane
-    # in each, named net:column (i, q or the channel c).
+    # in each, named net:column (i, q or the channel c). The p and n plates of
+    # a pair share one lane, split at the array's pins. The shield lanes
+    # (vcmi:b, vcm:ib, vcm:qb, vcm:cb) only carry the static net beside a pair.
     variable lanes {
-        sump    20.0    sumn    20.8    vcmi    21.6    sip     22.4
-        sin     23.2    sqp     24.0    sqn     24.8    si      25.6
-        sq      26.4    ri      27.2    rq      28.0    rs      28.8
+        rs      20.0    ri      20.8    si      21.6    sip     22.4
+        sin     22.4    vcmi    23.2    sump    24.0    sumn    24.8
+        vcmi:b  25.6    sqp     26.4    sqn     26.4    sq      27.2
+        rq      28.0
 
-        oip     203.5   oin     204.3   oi      205.1   oib     205.9
-        ri:i    206.7   rib     207.5   outp:i  208.3   outn:i  209.1
-        vcm:i   209.9
+        oip     203.5   oin     203.5   oi      204.3   oib     205.1
+        ri:i    205.9   rib     206.7   vcm:i   207.5   outp:i  208.3
+        outn:i  209.1   vcm:ib  209.9
 
-        vcm:q   211.5   outn:q  212.3   outp:q  213.1   rqb     213.9
-        rq:q    214.7   oqb     215.5   oq      216.3   oqn     217.1
-        oqp     217.9
+        vcm:qb  212.1   outn:q  212.9   outp:q  213.7   vcm:q   214.5
+        rqb     215.3   rq:q    216.1   oqb     216.9   oq      217.7
+        oqp     218.5   oqn     218.5
 
-        vcm:c   240.55  cmc     241.3   cmref   242.05  outn:c  242.8
-        outp:c  243.55
+        cmc     240.55  cmref   241.3   vcm:c   242.05  outp:c  242.8
+        outn:c  243.55  vcm:cb  244.3
 
         p1      120.8   p2      121.6   p1b     122.4   p2b     123.2
     }
 
-    # Switch columns: device centre x and the metal1 spine of the guard rings
+    # Lanes drawn to one common extent, so that a pair keeps the same
+    # neighbours over its whole length
+    variable aligned {
+        {sump sumn vcmi vcmi:b}
+        {outp:i outn:i vcm:i vcm:ib}
+        {outp:q outn:q vcm:q vcm:qb}
+        {outp:c outn:c vcm:c vcm:cb}
+    }
+
+    # Pairs on separate lanes: the stubs of both run to the farther lane
+    variable stub_partners {
+        sump sumn  sumn sump  outp:i outn:i  outn:i outp:i  outp:q outn:q  outn:q outp:q
+    }
+
+    # Gate lanes run past every device row of their column, so that the
+    # stubs of both halves cross the same lanes
+    variable gate_lanes {
+        left {rs ri si sq rq}
+        i    {oi oib ri:i rib}
+        q    {oq oqb rq:q rqb}
+    }
+
+    # Switch columns: device centre x and the metal1 spines of the guard rings.
+    # The output-side columns hold n-channel devices at both ends and
+    # p-channel devices in one well across the middle, so their vss spine runs
+    # on the far side and their vdd spine between the devices and the lanes.
     variable left_x       13.0
     variable left_spine   {0.3 3.0}
     variable i_x          198.5
-    variable i_spine      {193.2 194.0}
+    variable i_spines     {vss {193.2 194.0} vdd {202.7 203.2}}
     variable q_x          223.5
-    variable q_spine      {228.0 228.8}
+    variable q_spines     {vss {228.0 228.8} vdd {218.8 219.3}}
+    variable vss_spine    {100.0 201.0}
+    variable vdd_spine    {116.0 216.0}
+    variable nwell_span   {131.8 184.2}
 
     # name    model          W    L     nf  column  y      drain  gate   source
     variable left_switches {
-        XM5P    nfet_01v8_lvt  2    0.15  1   left    106.0  sump   rs     vcmi
-        XMIRP   nfet_01v8_lvt  2    0.15  1   left    110.5  sip    ri     vcmi
-        XMISP   nfet_01v8_lvt  10   0.15  2   left    116.5  sump   si     sip
-        XMQRP   nfet_01v8_lvt  2    0.15  1   left    122.5  sqp    rq     vcmi
-        XMQSP   nfet_01v8_lvt  10   0.15  2   left    128.5  sump   sq     sqp
+        XM5P    nfet_01v8_lvt  2    0.15  1   left    126.0  sump   rs     vcmi
+        XMIRP   nfet_01v8_lvt  2    0.15  1   left    131.0  sip    ri     vcmi
+        XMISP   nfet_01v8_lvt  10   0.15  2   left    137.0  sump   si     sip
+        XMQRP   nfet_01v8_lvt  2    0.15  1   left    143.0  sqp    rq     vcmi
+        XMQSP   nfet_01v8_lvt  10   0.15  2   left    149.0  sump   sq     sqp
         XMQSN   nfet_01v8_lvt  10   0.15  2   left    167.0  sumn   sq     sqn
         XMQRN   nfet_01v8_lvt  2    0.15  1   left    173.0  sqn    rq     vcmi
         XMISN   nfet_01v8_lvt  10   0.15  2   left    179.0  sumn   si     sin
@@ -107,22 +148,22 @@ namespace eval int1 {
         XM5N    nfet_01v8_lvt  2    0.15  1   left    190.0  sumn   rs     vcmi
     }
     variable right_switches {
-        XMIVPN  nfet_01v8_lvt  2    0.15  1   i       108.0  oip    ri:i   vcm:i
-        XMIOPN  nfet_01v8_lvt  24   0.15  4   i       114.8  oip    oi     outp:i
-        XMIONN  nfet_01v8_lvt  24   0.15  4   i       123.6  oin    oi     outn:i
-        XMIVNN  nfet_01v8_lvt  2    0.15  1   i       130.4  oin    ri:i   vcm:i
-        XMIVPP  pfet_01v8_lvt  6    0.35  1   i       139.5  oip    rib    vcm:i
-        XMIOPP  pfet_01v8_lvt  100  0.35  10  i       166.0  oip    oib    outp:i
-        XMIONP  pfet_01v8_lvt  100  0.35  10  i       179.0  oin    oib    outn:i
-        XMIVNP  pfet_01v8_lvt  6    0.35  1   i       190.0  oin    rib    vcm:i
-        XMQVPN  nfet_01v8_lvt  2    0.15  1   q       108.0  oqp    rq:q   vcm:q
-        XMQOPN  nfet_01v8_lvt  24   0.15  4   q       114.8  oqp    oq     outp:q
-        XMQONN  nfet_01v8_lvt  24   0.15  4   q       123.6  oqn    oq     outn:q
-        XMQVNN  nfet_01v8_lvt  2    0.15  1   q       130.4  oqn    rq:q   vcm:q
-        XMQVPP  pfet_01v8_lvt  6    0.35  1   q       139.5  oqp    rqb    vcm:q
-        XMQOPP  pfet_01v8_lvt  100  0.35  10  q       166.0  oqp    oqb    outp:q
-        XMQONP  pfet_01v8_lvt  100  0.35  10  q       179.0  oqn    oqb    outn:q
-        XMQVNP  pfet_01v8_lvt  6    0.35  1   q       190.0  oqn    rqb    vcm:q
+        XMIVPN  nfet_01v8_lvt  2    0.15  1   i       118.0  oip    ri:i   vcm:i
+        XMIOPN  nfet_01v8_lvt  24   0.15  4   i       124.8  oip    oi     outp:i
+        XMIVPP  pfet_01v8_lvt  6    0.35  1   i       135.9  oip    rib    vcm:i
+        XMIOPP  pfet_01v8_lvt  100  0.35  10  i       147.0  oip    oib    outp:i
+        XMIONP  pfet_01v8_lvt  100  0.35  10  i       169.0  oin    oib    outn:i
+        XMIVNP  pfet_01v8_lvt  6    0.35  1   i       180.1  oin    rib    vcm:i
+        XMIONN  nfet_01v8_lvt  24   0.15  4   i       191.2  oin    oi     outn:i
+        XMIVNN  nfet_01v8_lvt  2    0.15  1   i       198.0  oin    ri:i   vcm:i
+        XMQVPN  nfet_01v8_lvt  2    0.15  1   q       118.0  oqp    rq:q   vcm:q
+        XMQOPN  nfet_01v8_lvt  24   0.15  4   q       124.8  oqp    oq     outp:q
+        XMQVPP  pfet_01v8_lvt  6    0.35  1   q       135.9  oqp    rqb    vcm:q
+        XMQOPP  pfet_01v8_lvt  100  0.35  10  q       147.0  oqp    oqb    outp:q
+        XMQONP  pfet_01v8_lvt  100  0.35  10  q       169.0  oqn    oqb    outn:q
+        XMQVNP  pfet_01v8_lvt  6    0.35  1   q       180.1  oqn    rqb    vcm:q
+        XMQONN  nfet_01v8_lvt  24   0.15  4   q       191.2  oqn    oq     outn:q
+        XMQVNN  nfet_01v8_lvt  2    0.15  1   q       198.0  oqn    rq:q   vcm:q
     }
 
     # Lane extents, filled while wiring
@@ -198,8 +239,27 @@ proc int1::m3_to_lane {lane y} {
     touch $lane $y
 }
 
+# Every lane of a group takes the union of their extents
+proc int1::align {group} {
+    variable reach
+    set low  1e9
+    set high -1e9
+    foreach lane $group {
+        lassign [dict get $reach $lane] a b
+        set low  [expr {min($low, $a)}]
+        set high [expr {max($high, $b)}]
+    }
+    foreach lane $group {
+        dict set reach $lane [list $low $high]
+    }
+}
+
 proc int1::draw_lanes {} {
     variable reach
+    variable aligned
+    foreach group $aligned {
+        align $group
+    }
     dict for {lane span} $reach {
         lassign $span low high
         if {$high - $low < 0.4} {
@@ -236,14 +296,17 @@ proc int1::shape {l nf w} {
 }
 
 # One switch from the generator, its drain, gate and source brought out on
-# metal2 to their lanes, and its guard ring tied to the spine on the far side.
-proc int1::transistor {name model total l nf x y drain gate source spine} {
+# metal2 to their lanes, and its guard ring tied to a spine. A flipped device
+# (n half) has its drain and source bars and its contacted gate row mirrored.
+proc int1::transistor {name model total l nf x y drain gate source spine flip} {
+    variable stub_partners
     set w [expr {double($total) / $nf}]
     set s [shape $l $nf $w]
     dict with s {}
     lassign $spine spine_1 spine_2
-    set east [expr {$spine_1 < $x}]
-    set tie  [expr {$east ? "viagl" : "viagr"}]
+    set east [expr {[lane_x $drain] > $x}]
+    set west_tie [expr {$spine_1 < $x}]
+    set tie [expr {$west_tie ? "viagl" : "viagr"}]
 
     box [fmt [expr {$x - $ring_x}]] [fmt [expr {$y - $ring_y}]] \
         [fmt [expr {$x - $ring_x}]] [fmt [expr {$y - $ring_y}]]
@@ -251,13 +314,14 @@ proc int1::transistor {name model total l nf x y drain gate source spine} {
         w $w l $l nf $nf guard 1 $tie 100
 
     # Ring to spine
-    set side [expr {$east ? $x - $ring_x : $x + $ring_x}]
-    set far  [expr {$east ? $spine_1 : $spine_2}]
+    set side [expr {$west_tie ? $x - $ring_x : $x + $ring_x}]
+    set far  [expr {$west_tie ? $spine_1 : $spine_2}]
     rect metal1 $far [expr {$y - 0.4}] $side [expr {$y + 0.4}]
 
     # Drain on even strips, source on odd strips
+    set sign [expr {$flip ? -1 : 1}]
     foreach net [list $drain $source] parity {0 1} \
-            bar [list [expr {$y + $w / 4.0}] [expr {$y - $w / 4.0}]] {
+            bar [list [expr {$y + $sign * $w / 4.0}] [expr {$y - $sign * $w / 4.0}]] {
         set lane [lane_x $net]
         set first ""
         for {set k $parity} {$k <= $nf} {incr k 2} {
@@ -269,15 +333,23 @@ proc int1::transistor {name model total l nf x y drain gate source spine} {
                 set first $strip
             }
         }
-        set reach_x [expr {$east ? $lane + 0.25 : $lane - 0.25}]
+        set end $lane
+        if {[dict exists $stub_partners $net]} {
+            set other [lane_x [dict get $stub_partners $net]]
+            set end [expr {$east ? max($lane, $other) : min($lane, $other)}]
+        }
+        set reach_x [expr {$east ? $end + 0.25 : $end - 0.25}]
         rect metal2 [expr {$east ? $first - 0.13 : $first + 0.13}] [expr {$bar - 0.16}] \
             $reach_x [expr {$bar + 0.16}]
         m2_to_lane $net $bar
     }
 
-    # Gate bars on both rows of pads, contacted above, and below as well
-    # where the generator alternates the fingers
+    # Gate bars on both rows of pads. Where the generator alternates the
+    # fingers both rows are contacted, and both stubs start at the farther
+    # of the two contacts, so that a flipped device matches its twin.
     set lane [lane_x $gate]
+    set outer [expr {$flip ? "bottom" : "top"}]
+    set starts {}
     foreach row {top bottom} {
         set pads {}
         for {set i 0} {$i < $nf} {incr i} {
@@ -288,6 +360,12 @@ proc int1::transistor {name model total l nf x y drain gate source spine} {
             }
         }
         set pads [lsort -real $pads]
+        dict set row_pads $row $pads
+        lappend starts [expr {$east ? [lindex $pads end] : [lindex $pads 0]}]
+    }
+    set start [expr {$east ? [tcl::mathfunc::min {*}$starts] : [tcl::mathfunc::max {*}$starts]}]
+    foreach row {top bottom} {
+        set pads [dict get $row_pads $row]
         if {$row eq "top"} {
             set y1 [expr {$y + $pad_low}]
         } else {
@@ -295,51 +373,88 @@ proc int1::transistor {name model total l nf x y drain gate source spine} {
         }
         rect metal1 [expr {[lindex $pads 0] - $pad_x}] $y1 \
             [expr {[lindex $pads end] + $pad_x}] [expr {$y1 + 0.32}]
-        if {$row eq "bottom" && !$bottoms} {
+        if {!$bottoms && $row ne $outer} {
             continue
         }
         set near   [expr {$east ? [lindex $pads end] : [lindex $pads 0]}]
         set middle [expr {$y1 + 0.16}]
         square via1 $near $middle 0.26
         set reach_x [expr {$east ? $lane + 0.25 : $lane - 0.25}]
-        rect metal2 [expr {$east ? $near - 0.13 : $near + 0.13}] $y1 $reach_x [expr {$y1 + 0.32}]
+        rect metal2 [expr {$east ? $start - 0.13 : $start + 0.13}] $y1 $reach_x [expr {$y1 + 0.32}]
         m2_to_lane $gate $middle
     }
+}
+
+# Lowest and highest gate row of a column's devices
+proc int1::rows_span {switches column} {
+    set low  1e9
+    set high -1e9
+    foreach {name model total l nf where y drain gate source} $switches {
+        if {$where ne $column} {
+            continue
+        }
+        set half [expr {[dict get [shape $l $nf [expr {double($total) / $nf}]] pad_low] + 0.16}]
+        set low  [expr {min($low, $y - $half)}]
+        set high [expr {max($high, $y + $half)}]
+    }
+    return [list $low $high]
 }
 
 proc int1::switches {} {
     variable left_switches
     variable right_switches
+    variable mirror_y
     variable left_x
     variable left_spine
     variable i_x
-    variable i_spine
+    variable i_spines
     variable q_x
-    variable q_spine
+    variable q_spines
+    variable vss_spine
+    variable vdd_spine
+    variable nwell_span
+    variable gate_lanes
 
     foreach {name model total l nf column y drain gate source} $left_switches {
-        transistor $name $model $total $l $nf $left_x $y $drain $gate $source $left_spine
+        transistor $name $model $total $l $nf $left_x $y $drain $gate $source \
+            $left_spine [expr {$y > $mirror_y}]
         lassign $left_spine x1 x2
         foreach offset {0.7 1.4 2.1} {
             square via1 [expr {$x1 + $offset}] $y 0.26
         }
     }
     foreach {name model total l nf column y drain gate source} $right_switches {
-        set x     [set ${column}_x]
-        set spine [set ${column}_spine]
-        transistor $name $model $total $l $nf $x $y $drain $gate $source $spine
+        set x      [set ${column}_x]
+        set supply [expr {[string match nfet* $model] ? "vss" : "vdd"}]
+        set spine  [dict get [set ${column}_spines] $supply]
+        transistor $name $model $total $l $nf $x $y $drain $gate $source \
+            $spine [expr {$y > $mirror_y}]
     }
 
-    # Spines: vss up to the n-channel rows, vdd down to the p-channel rows
-    foreach spine [list $i_spine $q_spine] {
-        lassign $spine x1 x2
-        rect metal1 $x1 100.0 $x2 133.0
-        rect metal1 $x1 135.0 $x2 216.0
+    # Gate lanes over every device row
+    foreach {column lanes} $gate_lanes {
+        set switches [expr {$column eq "left" ? $left_switches : $right_switches}]
+        lassign [rows_span $switches $column] low high
+        foreach lane $lanes {
+            touch $lane $low
+            touch $lane $high
+        }
     }
 
-    # One n-well over each p-channel column
+    # Spines: vss from the bottom rail, vdd from the top rail
+    lassign $vss_spine vss_low vss_high
+    lassign $vdd_spine vdd_low vdd_high
+    foreach spines [list $i_spines $q_spines] {
+        lassign [dict get $spines vss] x1 x2
+        rect metal1 $x1 $vss_low $x2 $vss_high
+        lassign [dict get $spines vdd] x1 x2
+        rect metal1 $x1 $vdd_low $x2 $vdd_high
+    }
+
+    # One n-well across the p-channel rows of each column
+    lassign $nwell_span low high
     foreach x [list $i_x $q_x] {
-        rect nwell [expr {$x - 4.035}] 135.4 [expr {$x + 4.035}] 194.1
+        rect nwell [expr {$x - 4.035}] $low [expr {$x + 4.035}] $high
     }
 }
 
@@ -448,32 +563,50 @@ proc int1::wiring {} {
     variable width
     variable height
 
-    # OTA outputs and common-mode nets
+    # OTA outputs, both tracks starting at the first riser
+    set start $width
     foreach {pin net} {outp aop outn aon} {
-        set y [dict get $lower_tracks $net]
-        set x [riser int_ota1 $pin $y]
-        hwire metal3 [expr {$x - 0.2}] $width $y
+        set start [expr {min($start, [riser int_ota1 $pin [dict get $lower_tracks $net]])}]
     }
-    foreach net {cmc cmref} {
-        set y [dict get $lower_tracks $net]
-        set x [riser int_ota1 $net $y]
-        hwire metal3 [expr {$x - 0.2}] [expr {[lane_x $net] + 0.2}] $y
-        m3_to_lane $net $y
+    foreach net {aop aon} {
+        hwire metal3 [expr {$start - 0.2}] $width [dict get $lower_tracks $net]
+    }
+
+    # Common-mode nets, cmref on a track each side of the outputs
+    foreach {net tracks} {cmc {cmc} cmref {cmref cmref:b}} {
+        set heights {}
+        foreach track $tracks {
+            lappend heights [dict get $lower_tracks $track]
+        }
+        set x [riser int_ota1 $net [tcl::mathfunc::max {*}$heights]]
+        foreach y $heights {
+            square metal2 $x $y 0.4
+            square via2 $x $y 0.3
+            hwire metal3 [expr {$x - 0.2}] [expr {[lane_x $net] + 0.2}] $y
+            m3_to_lane $net $y
+        }
         lassign [pin int_cmfb $net] px py
         hwire metal2 $px [lane_x $net] $py
         m2_to_lane $net $py
     }
 
-    # Summing nodes: OTA inputs cross over (inp is sumn)
+    # Summing nodes: OTA inputs cross over (inp is sumn). Both tracks run to
+    # the farther riser.
+    set end 0
     foreach {pin net} {inn sump inp sumn} {
+        set end [expr {max($end, [riser int_ota1 $pin [dict get $lower_tracks $net]])}]
+    }
+    foreach net {sump sumn} {
         set y [dict get $lower_tracks $net]
-        set x [riser int_ota1 $pin $y]
-        hwire metal3 0 [expr {$x + 0.2}] $y
+        hwire metal3 0 [expr {$end + 0.2}] $y
         m3_to_lane $net $y
     }
-    set y [dict get $lower_tracks vcmi]
-    hwire metal3 0 [expr {[lane_x vcmi] + 0.2}] $y
-    m3_to_lane vcmi $y
+    foreach track {vcmi vcmi:b} {
+        set y [dict get $lower_tracks $track]
+        hwire metal3 0 [expr {[lane_x vcmi:b] + 0.2}] $y
+        m3_to_lane vcmi $y
+        m3_to_lane vcmi:b $y
+    }
 
     # Switch controls from int_ctrl
     dict for {net y} $upper_tracks {
@@ -500,11 +633,18 @@ proc int1::wiring {} {
     hwire metal2 $px [lane_x vcm:c] $py
     m2_to_lane vcm:c $py
 
-    # Output side: I and Q columns joined, then to the channel and the port
+    # Output side: I and Q columns joined, then to the channel and the port.
+    # The outputs lie between two vcm tracks.
+    set start [expr {min([lane_x outp:i], [lane_x outn:i]) - 0.2}]
     dict for {net y} $output_joins {
-        set x2 [expr {$net eq "vcm" ? [lane_x $net:c] + 0.2 : $width}]
-        hwire metal3 [expr {[lane_x $net:i] - 0.2}] $x2 $y
-        foreach lane [list $net:i $net:q $net:c] {
+        if {[string match vcm* $net]} {
+            set lanes_joined {vcm:i vcm:ib vcm:q vcm:qb vcm:c vcm:cb}
+            hwire metal3 [expr {[lane_x vcm:i] - 0.2}] [expr {[lane_x vcm:cb] + 0.2}] $y
+        } else {
+            set lanes_joined [list $net:i $net:q $net:c]
+            hwire metal3 $start $width $y
+        }
+        foreach lane $lanes_joined {
             m3_to_lane $lane $y
         }
     }

@@ -16,7 +16,7 @@ namespace eval int1_ci {
     variable pitch_y      16.6
     variable origin_x     5.0
     variable origin_y     3.0
-    variable width        146.5
+    variable width        148.6
     variable height       116.0
     variable rail         2.0
 
@@ -35,12 +35,26 @@ namespace eval int1_ci {
     variable up_x        -3.0
     variable down_x       1.5
     variable left_trunk   1.0
-    variable right_trunk  143.4
+    variable right_trunk  144.9
     variable pin_bottom   55.0
     variable pin_pitch    2.0
 
     variable top_nets     {sip sqp sqn sin}
     variable bottom_nets  {oip oqp oqn oin}
+
+    # A vss shield runs on each side of both trunk groups, so that the first
+    # and the last trunk of a group have the same neighbour.
+    variable shield_width 0.4
+
+    # The buses of the two channels next to a dummy row reverse their order
+    # between columns 4 and 5, so that p and n take turns beside the dummy
+    # row, and run the full width of the dummy row to keep both halves the
+    # same length. Top-plate buses (metal3) cross over on metal2 and metal4,
+    # bottom-plate buses (metal2) on metal1 and metal3.
+    variable twists {
+        5 {column 5 bus metal3 under metal2 under_via via2 over metal4 over_via via3}
+        0 {column 5 bus metal2 under metal1 under_via via1 over metal3 over_via via2}
+    }
 
     # A = CIP, B = CIN, C = CQP, D = CQN; rows run bottom to top, and the
     # pattern is point symmetric about the array centre.
@@ -101,6 +115,79 @@ proc int1_ci::pin_y {index} {
     variable pin_bottom
     variable pin_pitch
     return [expr {$pin_bottom + $pin_pitch * $index}]
+}
+
+# Place of a net's bus in a channel at a column, reversed past a twist
+proc int1_ci::position {channel column index} {
+    variable twists
+    if {[dict exists $twists $channel] && $column >= [dict get $twists $channel column]} {
+        return [expr {3 - $index}]
+    }
+    return $index
+}
+
+proc int1_ci::twist_x {channel} {
+    variable twists
+    set column [dict get $twists $channel column]
+    lassign [centre [expr {$column - 1}] 0] x1
+    lassign [centre $column 0] x2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+proc int1_ci::hbar {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
+}
+
+proc int1_ci::vbar {layer x y1 y2} {
+    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] \
+        [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+proc int1_ci::cut {layer x y} {
+    set half [expr {$layer eq "via3" ? 0.16 : 0.15}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One channel's four buses from x1 to x2, with the crossover where it has one
+proc int1_ci::buses {channel layer x1 x2} {
+    variable twists
+    if {![dict exists $twists $channel]} {
+        foreach index {0 1 2 3} {
+            hbar $layer $x1 $x2 [bus_y $channel $index]
+        }
+        return
+    }
+    dict with twists $channel {}
+    set c [twist_x $channel]
+    foreach k {0 1 2 3} {
+        set p$k [bus_y $channel $k]
+    }
+
+    # Outer pair: 0 goes under to the top place, 3 over to the bottom
+    hbar $bus $x1 [expr {$c - 1.75}] $p0
+    hbar $bus [expr {$c - 0.65}] $x2 $p3
+    vbar $under [expr {$c - 2.0}] $p0 $p3
+    hbar $under [expr {$c - 2.2}] [expr {$c - 0.2}] $p3
+    cut $under_via [expr {$c - 2.0}] $p0
+    cut $under_via [expr {$c - 0.4}] $p3
+    hbar $bus $x1 [expr {$c - 0.95}] $p3
+    hbar $bus [expr {$c - 1.45}] $x2 $p0
+    vbar $over [expr {$c - 1.2}] $p3 $p0
+    cut $over_via [expr {$c - 1.2}] $p3
+    cut $over_via [expr {$c - 1.2}] $p0
+
+    # Inner pair: 1 goes under, 2 over
+    hbar $bus $x1 [expr {$c + 0.65}] $p1
+    hbar $bus [expr {$c + 1.75}] $x2 $p2
+    vbar $under [expr {$c + 0.4}] $p1 $p2
+    hbar $under [expr {$c + 0.2}] [expr {$c + 2.2}] $p2
+    cut $under_via [expr {$c + 0.4}] $p1
+    cut $under_via [expr {$c + 2.0}] $p2
+    hbar $bus $x1 [expr {$c + 1.45}] $p2
+    hbar $bus [expr {$c + 0.95}] $x2 $p1
+    vbar $over [expr {$c + 1.2}] $p2 $p1
+    cut $over_via [expr {$c + 1.2}] $p2
+    cut $over_via [expr {$c + 1.2}] $p1
 }
 
 # ------------------------------------------------------------------------------
@@ -204,27 +291,29 @@ proc draw_int1_ci {} {
                     set bottom_channel $row
                 }
 
-                set bus [bus_y $top_channel $index]
+                # Every stub crosses the whole bus group, whichever bus it
+                # ends on, so that the four nets get the same stubs
+                set bus [bus_y $top_channel [position $top_channel $column $index]]
                 if {$top_channel == $row} {
                     set stub_x [expr {$x + $up_x}]
                     rect metal4 [expr {$stub_x - 0.25}] [expr {$y + $plate_y - 0.1}] \
-                        [expr {$stub_x + 0.25}] [expr {$bus + 0.25}]
+                        [expr {$stub_x + 0.25}] [expr {[bus_y $top_channel 3] + 0.25}]
                 } else {
                     set stub_x [expr {$x + $down_x}]
-                    rect metal4 [expr {$stub_x - 0.25}] [expr {$bus - 0.25}] \
+                    rect metal4 [expr {$stub_x - 0.25}] [expr {[bus_y $top_channel 0] - 0.25}] \
                         [expr {$stub_x + 0.25}] [expr {$y - $plate_y + 0.1}]
                 }
                 rect via3 [expr {$stub_x - 0.16}] [expr {$bus - 0.16}] \
                     [expr {$stub_x + 0.16}] [expr {$bus + 0.16}]
 
-                set bus [bus_y $bottom_channel $index]
+                set bus [bus_y $bottom_channel [position $bottom_channel $column $index]]
                 if {$bottom_channel == $row} {
                     set stub_x [expr {$x + $up_x}]
                     rect metal3 [expr {$stub_x - 0.2}] [expr {$y + $half_m3_y - 0.1}] \
-                        [expr {$stub_x + 0.2}] [expr {$bus + 0.2}]
+                        [expr {$stub_x + 0.2}] [expr {[bus_y $bottom_channel 3] + 0.2}]
                 } else {
                     set stub_x [expr {$x + $down_x}]
-                    rect metal3 [expr {$stub_x - 0.2}] [expr {$bus - 0.2}] \
+                    rect metal3 [expr {$stub_x - 0.2}] [expr {[bus_y $bottom_channel 0] - 0.2}] \
                         [expr {$stub_x + 0.2}] [expr {$y - $half_m3_y + 0.1}]
                 }
                 rect via2 [expr {$stub_x - 0.15}] [expr {$bus - 0.15}] \
@@ -235,36 +324,36 @@ proc draw_int1_ci {} {
             }
         }
 
-        # Channel buses and trunks
+        # Channel buses and trunks, every bus running the full span of the
+        # trunk group at its end and every trunk the full span of its buses
         set half [expr {$bus_width / 2.0}]
+        set bus_left  [expr {[left_trunk_x 0] - $half}]
+        set bus_right [expr {[right_trunk_x 3] + $half}]
+        lassign [centre 0 0] dummy_left
+        lassign [centre [expr {$columns - 1}] 0] dummy_right
+        set dummy_left  [expr {$dummy_left - $half_m3_x}]
+        set dummy_right [expr {$dummy_right + $half_m3_x}]
+        foreach channel {1 3 5} {
+            set x2 [expr {[dict exists $twists $channel] ? max($x_last, $dummy_right) : $x_last}]
+            buses $channel metal3 $bus_left $x2
+        }
+        foreach channel {0 2 4} {
+            set x1 [expr {[dict exists $twists $channel] ? min($x_first, $dummy_left) : $x_first}]
+            buses $channel metal2 $x1 $bus_right
+        }
         foreach index {0 1 2 3} {
             set left  [left_trunk_x $index]
             set right [right_trunk_x $index]
-            set low   [pin_y $index]
-            set high  [pin_y $index]
             foreach channel {1 3 5} {
-                set y [bus_y $channel $index]
-                rect metal3 [expr {$left - $half}] [expr {$y - $half}] $x_last [expr {$y + $half}]
-                rect via3 [expr {$left - 0.16}] [expr {$y - 0.16}] \
-                    [expr {$left + 0.16}] [expr {$y + 0.16}]
-                set low  [expr {min($low, $y)}]
-                set high [expr {max($high, $y)}]
+                cut via3 $left [bus_y $channel [position $channel 0 $index]]
             }
-            rect metal4 [expr {$left - $half}] [expr {$low - $half}] \
-                [expr {$left + $half}] [expr {$high + $half}]
-
-            set low   [pin_y $index]
-            set high  [pin_y $index]
+            rect metal4 [expr {$left - $half}] [expr {[bus_y 1 0] - $half}] \
+                [expr {$left + $half}] [expr {[bus_y 5 3] + $half}]
             foreach channel {0 2 4} {
-                set y [bus_y $channel $index]
-                rect metal2 $x_first [expr {$y - $half}] [expr {$right + $half}] [expr {$y + $half}]
-                rect via2 [expr {$right - 0.15}] [expr {$y - 0.15}] \
-                    [expr {$right + 0.15}] [expr {$y + 0.15}]
-                set low  [expr {min($low, $y)}]
-                set high [expr {max($high, $y)}]
+                cut via2 $right [bus_y $channel [position $channel $columns $index]]
             }
-            rect metal3 [expr {$right - $half}] [expr {$low - $half}] \
-                [expr {$right + $half}] [expr {$high + $half}]
+            rect metal3 [expr {$right - $half}] [expr {[bus_y 0 0] - $half}] \
+                [expr {$right + $half}] [expr {[bus_y 4 3] + $half}]
         }
 
         # Pin stubs
@@ -277,7 +366,7 @@ proc draw_int1_ci {} {
 
             rect metal3 [expr {$left - 0.225}] [expr {$y - 0.2}] \
                 [expr {$left + 0.225}] [expr {$y + 0.7}]
-            rect metal2 0 [expr {$y - 0.25}] [expr {$left + 0.2}] [expr {$y + 0.25}]
+            rect metal2 0 [expr {$y - 0.25}] [expr {[left_trunk_x 3] + 0.2}] [expr {$y + 0.25}]
             rect via3 [expr {$left - 0.16}] [expr {$y + 0.34}] \
                 [expr {$left + 0.16}] [expr {$y + 0.66}]
             rect via2 [expr {$left - 0.15}] [expr {$y - 0.15}] \
@@ -286,13 +375,32 @@ proc draw_int1_ci {} {
             label $top c metal2
             port make
 
-            rect metal2 [expr {$right - 0.2}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+            rect metal2 [expr {[right_trunk_x 0] - 0.2}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
             rect via2 [expr {$right - 0.15}] [expr {$y - 0.15}] \
                 [expr {$right + 0.15}] [expr {$y + 0.15}]
             box [fmt [expr {$width - 0.5}]] [fmt [expr {$y - 0.25}]] \
                 [fmt $width] [fmt [expr {$y + 0.25}]]
             label $bottom c metal2
             port make
+        }
+
+        # Trunk shields. The left pair is metal4 and joins the dummy ring of
+        # row 0; the right pair is metal3 and drops to the vss rail.
+        set half [expr {$shield_width / 2.0}]
+        lassign [centre 0 0] x0 y0
+        set top [expr {[bus_y 5 3] + 0.5}]
+        foreach x [list [left_trunk_x -1] [left_trunk_x 4]] {
+            rect metal4 [expr {$x - $half}] [expr {$y0 - 1.0}] [expr {$x + $half}] $top
+        }
+        rect metal4 [expr {[left_trunk_x -1] - $half}] [expr {$y0 - 1.0}] \
+            [expr {$x0 + $plate_x1 + 0.5}] [expr {$y0 + 1.0}]
+        set top [expr {[bus_y 4 3] + 0.5}]
+        foreach x [list [right_trunk_x -1] [right_trunk_x 4]] {
+            rect metal3 [expr {$x - $half}] 0.3 [expr {$x + $half}] $top
+            rect metal3 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] 0.9
+            rect metal2 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] 1.8
+            rect via2   [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] 0.75
+            rect via1   [expr {$x - 0.15}] 1.2 [expr {$x + 0.15}] 1.5
         }
 
         save int1_ci

@@ -189,8 +189,8 @@ proc ota1::gate_drop {name side x ystub ytrack} {
 # ------------------------------------------------------------------------------
 proc int_ota1_pins {} {
     return [dict create \
-        inp   { 84.4  89.2  met2} \
-        inn   { 92.3  89.2  met2} \
+        inp   { 89.24 89.2  met2} \
+        inn   { 99.56 89.2  met2} \
         cmc   {123.5  89.2  met2} \
         cmref {127.6  89.2  met2} \
         outp  {185.0  88.7  met2} \
@@ -371,18 +371,21 @@ proc draw_int_ota1 {} {
         }
 
         # XM1/XM2 input pair: one 26-finger row in its own tail well, ABBA ABBA
-        # ABBA, and a dummy at each end with its gate on the tail guard ring
-        plvt XM1_2 5 1 26 82.395 65.61 viagt 100
+        # ABBA, and a dummy at each end with its gate on the tail guard ring.
+        # The rows mirror about the tail bus: inp gates and fp above it, inn
+        # gates and fn below, each gate bus across the same fingers. The ring
+        # carries metal on both long sides so that both gate rows see it.
+        plvt XM1_2 5 1 26 82.395 65.61 viagt 100 viagb 100
         set tail_stripes {0 1 3 5 7 9 11 13 15 17 19 21 23 25 26}
-        bus XM1_2 70.805 $tail_stripes
-        bus XM1_2 69.205 {2 8 10 16 18 24}
+        bus XM1_2 69.205 $tail_stripes
+        bus XM1_2 70.805 {2 8 10 16 18 24}
         bus XM1_2 67.605 {4 6 12 14 20 22}
         set fingers_a {1 2 7 8 9 10 15 16 17 18 23 24}
         set fingers_b {3 4 5 6 11 12 13 14 19 20 21 22}
         foreach f $fingers_a {via1 [finger XM1_2 $f] [pad XM1_2 top] h}
         foreach f $fingers_b {via1 [finger XM1_2 $f] [pad XM1_2 bottom] h}
         m2 [finger XM1_2 1] [pad XM1_2 top] [finger XM1_2 24] [pad XM1_2 top]
-        m2 [finger XM1_2 3] [pad XM1_2 bottom] [finger XM1_2 22] [pad XM1_2 bottom]
+        m2 [finger XM1_2 1] [pad XM1_2 bottom] [finger XM1_2 24] [pad XM1_2 bottom]
         foreach f {0 25} {
             rect metal1 [expr {[finger XM1_2 $f] - 0.2}] [pad XM1_2 top] \
                         [expr {[finger XM1_2 $f] + 0.2}] [ring XM1_2 top]
@@ -394,11 +397,11 @@ proc draw_int_ota1 {} {
         bus XM3 76.5 {1 3 5 7 9 11 13 15} [sd XM1_2 0] [sd XM1_2 26]
         foreach j {0 26} {
             set x [sd XM1_2 $j]
-            m2 $x 76.5 $x 70.805
+            m2 $x 76.5 $x 69.205
             via1 $x [ring XM1_2 top] h
         }
         strap XM3 bottom 0 14
-        gate_drop XM3 bottom [finger XM3 11] 73.6 58.0
+        gate_drop XM3 bottom [finger XM3 7] 73.6 58.0
 
         # Top row vdd bus and its stubs to the rail
         m2 [sd XM18 0] 86.2 [sd XM19 12] 86.2
@@ -408,11 +411,11 @@ proc draw_int_ota1 {} {
             via1 $x 89.0
         }
 
-        # Folding nodes between the arrays
-        foreach {x ybot ytop} {98.0 5.15 69.205  102.0 6.4 67.605} {
+        # Folding nodes between the arrays, both verticals over the same span
+        foreach {x ybot ytop} {98.0 5.15 70.805  102.0 6.4 67.605} {
             via2 $x $ybot
             via2 $x $ytop
-            m3 $x $ybot $x $ytop
+            m3 $x 5.15 $x 70.805
         }
 
         # ----------------------------------------------------------------------
@@ -601,15 +604,27 @@ proc draw_int_ota1 {} {
         m3 0.5 14.0 10.8 14.0
         pin ibias metal3 0 13.7 1.0 14.3
 
-        m2 84.4 [pad XM1_2 top] [finger XM1_2 1] [pad XM1_2 top]
-        foreach {net x ybot} [list inp 84.4 [pad XM1_2 top] inn 92.3 [pad XM1_2 bottom] \
-                                   cmc 123.5 16.4 cmref 127.6 57.2] {
+        # The input risers mirror about the pair's centre over tail stripes
+        # 9 and 17, where each sits half-way between a tail and a vdd stripe
+        # of XM3. Both reach down to the lower gate row, then step the same
+        # distance west to pins inside x 60..100.
+        foreach {net j ygate} [list inp 9 [pad XM1_2 top] inn 17 [pad XM1_2 bottom]] {
+            set x [sd XM1_2 $j]
+            set x_pin [expr {$x - 5.6}]
+            via2 $x $ygate
+            m3 $x [pad XM1_2 bottom] $x 87.6 $x_pin 87.6 $x_pin 89.2
+            via2 $x_pin 89.2
+            pin $net metal2 [expr {$x_pin - 0.25}] 88.4 [expr {$x_pin + 0.25}] 90.0
+        }
+        foreach {net x ybot} {cmc 123.5 16.4 cmref 127.6 57.2} {
             via2 $x $ybot
             m3 $x $ybot $x 89.2
             via2 $x 89.2
             pin $net metal2 [expr {$x - 0.25}] 88.4 [expr {$x + 0.25}] 90.0
         }
 
+        # Both outputs run the same length on metal4: outn, whose stage is
+        # nearer the pins, carries an open spur west to match outp.
         foreach {net x0 x y} {outp 53.4 185.0 86.8  outn 146.6 192.0 85.6} {
             m4 $x0 $y $x $y
             via3 $x $y
@@ -617,6 +632,7 @@ proc draw_int_ota1 {} {
             via2 $x 87.8
             pin $net metal2 [expr {$x - 0.25}] 87.4 [expr {$x + 0.25}] 90.0
         }
+        m4 [expr {146.6 - (185.0 - 53.4) + (192.0 - 146.6)}] 85.6 146.6 85.6
 
         select clear
         save int_ota1

@@ -25,48 +25,46 @@ or fast mode (32 clocks per channel, 125 kS/s complex). Full scale is
 
 ## 1 Results
 
-The table below gives the figures on the schematic netlists (every block on
-transistors, junction areas and estimated wire loads, no layout yet). No figure
-comes from a model yet, because the real-number model is not written. Each
-figure names its run: `signoff sim signoff/spoqi.toml BENCH --corner C` of the
-bench alone (sim), the sign-off run of this commit that was stopped after its
-deck benches had finished (run A), or the clean-clone CI run of the same
-circuits (CI run). The worst corner is named.
+The first integrator is drawn (250 x 285 um, 71,250 um2, in layout/ and in
+doc/int1_layout.png) and passes DRC and LVS. Every bench that holds int1 now
+simulates its extracted netlist (capacitance only); the other blocks are still
+schematics with estimated wire loads. The bias headroom rows run on the
+schematics (signoff/schematic.toml), because they read device internals, and
+an extraction of capacitance alone leaves the operating point unchanged. No
+figure comes from a model yet. Each figure names its run: `signoff sim
+signoff/spoqi.toml BENCH --corner C` of the bench alone (sim), the crossed-corner
+run (`make crossed`, design notes 1.11), or a sign-off run of one configuration
+(sign-off). The clean-clone CI run of this change prints every row at every
+corner, and its closing note gives them.
 
 | Row | Limit | Worst (corner) | Run | Status |
 |---|---|---|---|---|
-| int1 loop gain over 0.8 Vpp output | at least 60 dB | 71.9 dB (ss_hot) | run A | met, schematic |
-| int1 phase margin, differential | at least 55 deg | 76.6 deg (ss_hot) | run A | met, schematic |
-| int1 phase margin, common mode | at least 55 deg | 69.0 deg (ss_hot) | run A | met, schematic |
-| int2 loop gain over 0.8 Vpp output | at least 60 dB | 75.0 dB (ss_hot) | run A | met, schematic |
-| int2 phase margin, differential | at least 55 deg | 81.7 deg (ss_hot) | run A | met, schematic |
-| int2 phase margin, common mode | at least 55 deg | 73.1 deg (ss_hot) | run A | met, schematic |
-| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 35.9 ns (ff_cold) | run A | met, schematic |
-| Fast mode, three tones, code against the ideal | at most 4 LSB | 1 LSB (ss_hot, ff_cold) | sim, each corner | met, schematic |
-| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 1.23 mV (ff_cold) | CI run | missed at ff_cold, pending |
-| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | CI run | met, schematic |
-| Supply power, slow mode | at most 2.5 mW | 0.98 mW (tt) | CI run | met, schematic |
-| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us at ff_cold, 26 settled clocks left; other corners not rerun on this deck | ngspice on the CI run's ff_cold deck without KLU | met at ff_cold, schematic |
-| int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 319 mV (ss_hot, before the select fix) | sim | pending |
+| int1 loop gain over 0.8 Vpp output | at least 60 dB | 76.7 dB at tt; 57.7 dB at ff, 85 C, 1.7 V | sim; crossed | met at tt, missed at one crossing (pending) |
+| int1 phase margin, differential and CM | at least 55 deg | 77.7 and 70.1 deg at tt; 63.9 and 62.1 deg crossed | sim; crossed | met, extracted |
+| int2 loop gain, phase margin, CM phase margin | 60 dB, 55 deg, 55 deg | 80.6 dB, 85.0 deg, 74.1 deg at tt; 62.6 dB, 76.3 deg, 66.7 deg crossed | sim; crossed | met, schematic |
+| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 36.8 ns (ff_cold) | sim, four corners, signoff/int1.toml | met, extracted |
+| Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt), 1 LSB (ff_cold) | sim | met, extracted |
+| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.54 mV (ss_cold) | sim, mismatch without samples, four corners | met, extracted |
+| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (tt) | sim | met, extracted |
+| Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | sign-off of signoff/schematic.toml | met, schematic |
+| int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 5.93 mV (I), 3.14 mV (Q) at tt | `make hold` | missed, pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
-| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 109.0 uV (ff_cold) | sim, each corner | missed, schematic |
-| Untrimmed offset, 3 sigma of 8 samples (stretch) | none | -30.1 to +20.5 mV | sim, tt | measured, schematic |
-| Untrimmed gain error, 3 sigma of 8 samples (stretch) | none | -0.148 to +0.021 % | sim, tt | measured, schematic |
+| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117 uV (tt) | sim | missed, extracted |
 
-The test tones are 0.795 FS at 27, 153 and 297 degrees. With the samples held at
-each corner their decisions kept at least 7.5 mV from a tie (16.4 mV at tt), and
-the ideal codes from the held samples were 450/359, 78/359 and 359/78 at every
-corner, with the circuit's codes at most 1 LSB off. The common modes at the
-first sample of the conversion were 0.882 to 0.929 V for u1 and 0.538 to
-0.581 V for the summing nodes. At ff_cold int2's outputs sat at 0 V until
-2.3 us, into the conversion, after the operating point at the start of the run
-(doc/design_notes.rst, 2.13), so the settled start is not yet met there.
+The test tones are 0.795 FS at 27, 153 and 297 degrees. At tt on the extracted
+int1 the circuit's codes equal the ideal codes of the held samples (450/359,
+78/359 and 359/78), whose decisions keep at least 16.5 mV from a tie. The
+conversions now start with the common modes settled (design notes 1.9): at the
+first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and u2 at
+0.846 V at tt. The slow-mode code, supply power, offset and gain error rows
+were last measured on the schematics (1 LSB, 0.98 mW, -30.1 to +20.5 mV,
+-0.148 to +0.021 %) and come from the CI run of this change on the drawn int1.
 
 ## 2 Getting started
 
-The machine image carries ngspice 45, xschem, Icarus Verilog 13, Yosys with
+The machine image carries ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with
 read_slang, the SKY130 kit under `$PDK_ROOT` and `signoff`. Two commands do all
 the rest on a fresh machine:
 
@@ -78,7 +76,7 @@ make test     # the product code's tests
 `make tones` runs the whole modulator in fast mode on three 2 MHz tones at the
 typical corner and prints, for each tone, the I and Q codes of the circuit next
 to the ideal incremental modulator fed the samples that the circuit held. It
-takes about 15 minutes on three cores.
+takes about 10 minutes on three cores.
 
 `signoff` is the project's sign-off tool and the project needs it. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints the pending
@@ -93,15 +91,16 @@ The sources are arranged as follows.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells sh, int1, int2, comp, dac and clkgen, with their inner subcircuits |
+| `layout/` | Magic Tcl layout of int1: OTA, CI array, switch gates, CMFB and the top cell |
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
 | `scripts/` | netlisting, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
-| `signoff/` | sign-off configurations (modulator, drawn first integrator), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (modulator, drawn first integrator, bias headroom on the schematics), the locked limits and the pending list |
 | `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
 | `signoff/outside/` | the int1 hold bench and its rows, run outside CI by `make hold` |
 | `tests/` | tests of the product code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the picture of the drawn int1 (`make layout-png`) |
 
 ## 4 Interface
 
@@ -131,30 +130,34 @@ comparator input is named `bit_in`, since `bit` is a SystemVerilog keyword.
 
 ## 5 Verification
 
-`.ci/run` installs the packages that it uses, builds every netlist and the
-logic image from source, runs `make test`, then `make signoff`. That runs
-`signoff run` on signoff/int1.toml and signoff/spoqi.toml and prints the minutes
-of each check, ngspice's own CPU minutes for each bench (every deck leaves them
-in its run folder), the process CPU minutes of each configuration and their sum,
-and the pending list.
+`.ci/run` installs the packages that it uses, builds every netlist, the int1
+layout (`make layout`, Magic in batch) and the logic image from source, runs
+`make test`, then `make signoff`. That runs `signoff run` on signoff/int1.toml,
+signoff/schematic.toml and signoff/spoqi.toml and prints the minutes of each
+check, ngspice's own CPU minutes for each bench (every deck leaves them in its
+run folder), the process CPU minutes of each configuration and their sum, and
+the pending list.
 
 The first integrator has its own configuration of kind analog with the locked
-settling row. Until int1 is drawn it runs that row on the schematic and lists
-the drawn row as pending.
+settling row, DRC and LVS of its layout, and a planted layout fault (one CI unit
+joined to the wrong pair, caught by LVS). The modulator's planted circuit fault
+cuts OTA2's compensation capacitors and is caught by int2's phase margin.
 
-The sign-off run is over its budget of 200 CPU minutes. A fast-mode tone now
-takes about 14 CPU minutes at typical (24 before the lighter clock generator),
-so the twelve tone runs took 203 CPU minutes in a clean-clone run on 8 cores.
-doc/design_notes.rst lists each lever that was measured and why the larger ones
-were not taken. For the same reason the int1 hold bench, which takes over
-45 CPU minutes at typical, is run outside CI by `make hold`
-(signoff/outside/hold.toml) and stays on the pending list.
+The sign-off run has a budget of 200 CPU minutes. ngspice lowers its truncation
+tolerance sevenfold in any deck with XSPICE devices, so the tones and slow
+decks, which hold the sequencer, restore the default with `set xtrtol=7`
+(design notes 1.10). A fast-mode tone then takes about 9 CPU minutes at typical
+on the extracted int1, against 14 minutes on the schematics before. The int1
+hold bench takes 53 CPU minutes at typical and runs outside CI by `make hold`
+(signoff/outside/hold.toml); it stays on the pending list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
 process, supply, temperature and passives that the four locked corners leave
 out, and `make tone-scan` lists the test tones with the largest decision margin
-under held-sample errors. Neither runs in CI.
+under held-sample errors. Neither runs in CI. `make layout-png` redraws the
+picture of int1 in doc/.
 
 What is not built yet stands in `signoff/pending` with its reason: the
-real-number model and the rows that use it, the logic bench and flow, the int1
-layout, the datasheet and three of the four planted faults.
+real-number model and the rows that use it, the logic bench and flow, the
+datasheet and two of the four planted faults. The pending list also holds the
+int1 hold drift and the one crossed-corner case that are not yet met.
