@@ -56,8 +56,9 @@ namespace eval int1_ci {
         0 {column 5 bus metal2 under metal1 under_via via1 over metal3 over_via via2}
     }
 
-    # A = CIP, B = CIN, C = CQP, D = CQN; rows run bottom to top, and the
-    # pattern is point symmetric about the array centre.
+    # Letters follow the net lists: A = CIP, B = CQP, C = CQN, D = CIN. Rows
+    # run bottom to top, and the pattern is point symmetric about the array
+    # centre.
     variable pattern {
         {A B C D A B C D}
         {C D A B C D A B}
