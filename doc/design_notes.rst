@@ -244,12 +244,12 @@ release time. The slow tone moved from 262.4 to 352.4 degrees, which keeps its
 samples, now 625 ns earlier, on the same phase.
 
 The next table compares `signoff sim signoff/spoqi.toml tones` at tt and
-ff_cold with a run of the previous bench at ff_cold on the same circuits, int1
-extracted from its layout. CPU is the ngspice time of every run of the bench,
-the alignment run included, at trtol = 1 (before 1.10). The runs shared the
-machine with other work, so CPU times carry some load noise. The previous bench
-was not rerun at tt on these circuits, and the slow runs had not finished when
-this entry was written.
+ff_cold and `signoff sim signoff/spoqi.toml slow --corner tt` with runs of the
+previous benches on the same circuits, int1 extracted from its layout (the slow
+pair on the symmetric wiring of 5.2). CPU is the ngspice time of every run of
+the bench, the alignment run included, at trtol = 1 (before 1.10). The runs
+shared the machine with other work, so CPU times carry some load noise. The
+previous tones bench was not rerun at tt on these circuits.
 
 .. list-table::
    :header-rows: 1
@@ -275,14 +275,27 @@ this entry was written.
      - 7.24 mV
      - 0.852, 0.510, 0.798 V
      - 60.5 min
+   * - slow tt, previous
+     - 466/1614
+     - 1.40 mV
+     - 0.887, 0.549, 0.846 V
+     - 36.2 min
+   * - slow tt
+     - 466/1614
+     - 1.36 mV
+     - 0.886, 0.541, 0.846 V
+     - 34.3 min
 
 No code moved. The ff_cold codes stay 1 LSB from the ideal codes of the held
-samples (450/359, 78/359, 359/78). int2's output common mode still rises during
-each conversion at ff_cold, from 0.798 V to 0.822 V. It follows int2's summing
-nodes, which start about 0.1 V below VCMI after the reset clocks and settle over
-some 40 clocks. The int1_settle bench reads 34.5 ns at ff_cold and 33.8 ns at tt,
-against 36.4 and 33.6 ns with the previous start, and its output and
-summing-node common modes moved by at most 3.5 mV.
+samples (450/359, 78/359, 359/78), and the slow code 1 LSB from 466/1613. A
+scratch run of the tt and ff_cold decks through the first sample of a second
+conversion read the same three common modes there within 1.1 mV (tt) and 1.9 mV
+(ff_cold). int2's output common mode still rises during each conversion at
+ff_cold, from 0.798 V to 0.822 V. It follows int2's summing nodes, which start
+about 0.1 V below VCMI after the reset clocks and settle over some 40 clocks.
+The int1_settle bench reads 34.5 ns at ff_cold and 33.8 ns at tt, against 36.4
+and 33.6 ns with the previous start, and its output and summing-node common
+modes moved by at most 3.5 mV.
 
 1.10 Truncation tolerance tightened by the logic bridges
 --------------------------------------------------------
@@ -552,8 +565,9 @@ twelve clocks into the conversion, while a scratch run of the same circuit with
 another charge tolerance started int2 within 0.6 us. The operating point of the
 switched-capacitor CMFB is set only by gmin, because its sense node has no DC
 path, and the weaker common-mode share of the half-current OTA2 then needs
-microseconds to leave that state. This is open: the codes stayed within 1 LSB,
-but the conversion did not start from a settled state.
+microseconds to leave that state. The codes stayed within 1 LSB. The benches
+now hold each sense node at its settled level through the operating point
+(1.9), and u2 reads 0.798 V at the first sample at ff_cold.
 
 2.14 Held state grows while the other channel runs
 -------------------------------------------------

@@ -139,8 +139,10 @@ run folder), the process CPU minutes of each configuration and their sum, and
 the pending list.
 
 The first integrator has its own configuration of kind analog with the locked
-settling row, DRC and LVS of its layout, and a planted layout fault (one CI unit
-joined to the wrong pair, caught by LVS). The modulator's planted circuit fault
+settling row, DRC and LVS of its layout, and a planted layout fault. It lists
+int1 alone; the settling bench's sampler, DAC, clocks and next stage enter as
+included schematic netlists. The layout fault joins one CI unit to the wrong
+pair and is caught by LVS. The modulator's planted circuit fault
 cuts OTA2's compensation capacitors and is caught by int2's phase margin.
 
 The sign-off run has a budget of 200 CPU minutes. ngspice lowers its truncation
