@@ -44,6 +44,8 @@ corner, and its closing note gives them.
 | int2 loop gain, phase margin, CM phase margin | 60 dB, 55 deg, 55 deg | 80.6 dB, 85.0 deg, 74.1 deg at tt; 62.6 dB, 76.3 deg, 66.7 deg crossed | sim; crossed | met, schematic |
 | int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 36.8 ns (ff_cold) | sim, four corners, signoff/int1.toml | met, extracted |
 | Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt), 1 LSB (ff_cold) | sim | met, extracted |
+| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | sim, before xtrtol | met, extracted |
+| Supply power, slow mode | at most 2.5 mW | 0.995 mW (tt) | sim, before xtrtol | met, extracted |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.54 mV (ss_cold) | sim, mismatch without samples, four corners | met, extracted |
 | Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (tt) | sim | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | sign-off of signoff/schematic.toml | met, schematic |
@@ -58,9 +60,9 @@ int1 the circuit's codes equal the ideal codes of the held samples (450/359,
 78/359 and 359/78), whose decisions keep at least 16.5 mV from a tie. The
 conversions now start with the common modes settled (design notes 1.9): at the
 first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and u2 at
-0.846 V at tt. The slow-mode code, supply power, offset and gain error rows
-were last measured on the schematics (1 LSB, 0.98 mW, -30.1 to +20.5 mV,
--0.148 to +0.021 %) and come from the CI run of this change on the drawn int1.
+0.846 V at tt. The offset and gain error rows were last measured on the
+schematics (-30.1 to +20.5 mV and -0.148 to +0.021 %, 3 sigma of 8 samples)
+and come from the CI run of this change on the drawn int1.
 
 ## 2 Getting started
 
