@@ -95,7 +95,10 @@ Llcm     load_cm  xload.cmc 1e15
 
 * The 1e15 H servos leave the operating point weakly held; at ss_cold the
 * Newton search lost one of the six set-ups without a shunt to ground.
-.options rshunt=1e12
+* On the extracted int1 at ff_cold the plain Newton start of each operating
+* point fails and falls back to a transient op that outlasts the bench limit;
+* going straight to gmin stepping converges at every corner.
+.options rshunt=1e12 noopiter
 
 .control
 set num_threads=1

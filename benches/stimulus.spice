@@ -60,3 +60,8 @@ Bsettle2 xmod.xint2.cmc 0 i='v(settle) * (v(xmod.xint2.cmc) - v(xmod.xint2.cmref
 +   v(xmod.xint1.oip)=0.9  v(xmod.xint1.oin)=0.9  v(xmod.xint1.oqp)=0.9  v(xmod.xint1.oqn)=0.9
 +   v(xmod.xint2.sip)=0.55 v(xmod.xint2.sin)=0.55 v(xmod.xint2.sqp)=0.55 v(xmod.xint2.sqn)=0.55
 +   v(xmod.xint2.oip)=0.9  v(xmod.xint2.oin)=0.9  v(xmod.xint2.oqp)=0.9  v(xmod.xint2.oqn)=0.9
+
+* The comparator's outputs start resolved. At ff_cold the operating point can
+* leave q near the bridge threshold, and the logic input then alternates until
+* ngspice gives up the operating point.
+.ic v(xmod.q)=0 v(xmod.qb)={vdd}
