@@ -719,3 +719,19 @@ extracted int1 at tt (noise bench). The phase-2 term grew from the summing-node
 and top-plate wiring, about 210 to 230 fF a plate, which lowers the feedback
 factor and raises the OTA's noise gain. The stretch row of 100 uV was missed
 before and stays missed.
+
+5.5 Operating points at ff_cold on the drawn int1
+-------------------------------------------------
+
+The extracted int1 holds 376 devices (every finger and dummy apart) against 172
+in its schematic, and at ff_cold two operating points stopped converging in the
+clean-clone run. In int1_loop the plain Newton start of each of the 48
+operating points failed, and the transient-op fallback outlasted the bench's
+20 minutes. With `.options noopiter` the deck goes straight to gmin stepping
+and ran in 4 CPU minutes (84.2 dB, 79.3 deg, CM 70.6 deg, the deck of that run
+rerun by hand). In the tones alignment run at ff_cold the comparator output q
+was left near the bridge threshold, the logic input alternated between the
+analog and event-driven solutions, and ngspice gave the operating point up. The
+whole-modulator decks now start q and qb resolved with .ic, so the logic input
+cannot alternate there. The same alignment deck converged with it, and also in
+one rerun without it, so the failure does not recur on every run.
