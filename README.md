@@ -147,7 +147,9 @@ included schematic netlists. The layout fault joins one CI unit to the wrong
 pair and is caught by LVS. The modulator's planted circuit fault
 cuts OTA2's compensation capacitors and is caught by int2's phase margin.
 
-The sign-off run has a budget of 200 CPU minutes. ngspice lowers its truncation
+The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run of
+this change took 35 minutes on 8 cores and 226 CPU minutes, so the budget is
+not met yet; the tones take 115 of them. ngspice lowers its truncation
 tolerance sevenfold in any deck with XSPICE devices, so the tones and slow
 decks, which hold the sequencer, restore the default with `set xtrtol=7`
 (design notes 1.10). A fast-mode tone then takes about 9 CPU minutes at typical
