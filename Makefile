@@ -6,9 +6,9 @@ SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 LAYOUT  := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim layout layout-png test tones signoff tone-scan crossed hold clean
+.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold clean
 
-all: netlist cosim layout
+all: netlist cosim layout merged
 
 # ------------------------------------------------------------------------------
 # Schematics
@@ -27,6 +27,16 @@ build/layout/int1.gds: $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s $@
+
+# Magic's netlist of the drawn int1 (signoff extract, matched to the schematic
+# and named as it) with each group of parallel fingers and MIM units as one
+# device of m units. The modulator benches simulate this one; int1's own
+# sign-off simulates Magic's netlist as it is.
+merged: build/merged/int1.spice
+
+build/merged/int1.spice: build/layout/int1.gds build/xschem/int1.spice scripts/merge_fingers.tcl
+	signoff extract signoff/int1.toml int1
+	tclsh scripts/merge_fingers.tcl build/extracted/int1.spice $@
 
 # The picture in doc/ is committed; this remakes it
 layout-png: build/layout/int1.gds

@@ -70,19 +70,21 @@ Xcomp    outp outn a2p a2n latch low qc qbc vdd vss comp
 * ------------------------------------------------------------------------------
 * DC servos
 * ------------------------------------------------------------------------------
-* The clocked set-ups pull the output common mode to VCM + 30 mV, above the
+* The clocked set-ups hold the output common mode at VCM + 30 mV, above the
 * +26 mV that the startup bench settles to at ss_cold, and the summing nodes
-* to VCMI + 40 mV, above the +26 mV that the clocked int1 reaches at ss_hot.
+* at VCMI + 40 mV, above the +26 mV that the clocked int1 reaches at ss_hot.
+* The CMFB servo takes a fixed shift (outcm) for that. An operating point with
+* no shift gives the servo's own level, and the shift is the rest to the
+* target, so the set-up lands on it without a high-gain pull, which lost gmin
+* stepping and cost ten times the CPU of a plain set-up (design notes, 1.12).
 Vtarget  target   0   0
 Vsumcm   sumcm    0   0
 Voutcm   outcm    0   0
-Vpull    pull     0   0
 Esp      servo_p  0   vol='v(vcmi) + v(sumcm) + 0.5*(v(outp) - v(outn) - v(target))'
 Esn      servo_n  0   vol='v(vcmi) + v(sumcm) - 0.5*(v(outp) - v(outn) - v(target))'
 Lsp      servo_p  sump 1e15
 Lsn      servo_n  sumn 1e15
-Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)
-+                        + v(pull)*(0.5*(v(outp) + v(outn)) - v(vcm) - v(outcm))'
+Ecm      servo_cm 0   vol='v(xdut.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm) - v(outcm)'
 Lcm      servo_cm xdut.cmc 1e15
 
 * The load integrator gets the same DC help so that it idles biased.
@@ -102,7 +104,7 @@ Llcm     load_cm  xload.cmc 1e15
 
 .control
 set num_threads=1
-save outp outn vprobep#branch vproben#branch
+save outp outn vcm vprobep#branch vproben#branch
 
 let gain_worst = 1000
 let pm_worst = 1000
@@ -112,17 +114,23 @@ let cm_pm_worst = 1000
 * Both phases, three output levels, DM and CM probes
 * ------------------------------------------------------------------------------
 foreach setup 0 1
+  alter vtarget dc = 0
+  alter voutcm dc = 0
   if $setup = 1
     alter vsumcm dc = 0.04
-    alter voutcm dc = 0.03
-    alter vpull dc = 100
+    op
+    let shift = 0.03 - (0.5 * (v(outp) + v(outn)) - v(vcm))
+    alter voutcm dc = $&shift
+    destroy $curplot
     set cmset = clocked
   else
     alter vsumcm dc = 0
-    alter voutcm dc = 0
-    alter vpull dc = 0
     set cmset = servo
   end
+  op
+  let outcm_mv = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcm))
+  echo "$cmset set-up: output common mode less VCM $&outcm_mv mV"
+  destroy $curplot
   foreach phase 1 2
     if $phase = 1
       alter vp1 dc = $&supply

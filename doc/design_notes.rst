@@ -5,7 +5,7 @@ SPOQI design notes
 Each entry is a design failure met while building the modulator, with its cause
 and its fix. Figures are from the schematic netlists up to the drawing of int1,
 and from runs with int1 extracted from its layout where an entry says so (1.9 to
-1.11 and section 5). Unless an entry names another run, it comes from `signoff
+1.12 and section 5). Unless an entry names another run, it comes from `signoff
 sim signoff/spoqi.toml BENCH` of the block's own bench at the corner given. The
 exceptions are the sweeps of bare devices and the operating points of an OTA
 alone, which were scratch runs and are not in the repository.
@@ -423,6 +423,31 @@ longer output cascodes, moves int1's settling and its drawn layout and is not
 made yet, so the case stands on the pending list with its figure. Every other
 row held at every crossing.
 
+1.12 Loop-bench common-mode pull that lost gmin stepping
+--------------------------------------------------------
+
+The loop benches repeat each set-up at the common modes of the clocked circuit
+(2.13). The first form pulled the output common mode to its target through the
+CMFB servo with a gain of 100. In a scratch profile of int1_loop at tt on the
+extracted int1, dynamic gmin stepping failed in every operating point of the
+clocked set-ups, and each pair of probe runs took 11 to 15 s there against
+1.7 s in the plain set-ups: 182 s of the deck's 3 minutes. The servo now takes
+a fixed shift instead. One operating point without it gives the servo's own
+level, and the shift is the rest to the target, so the set-up lands on the
+target (29.99 mV at tt and ff_cold against 30 mV) with no gain in the loop. On
+the same netlist the deck then took 49 s with no failed gmin stepping, and its
+gain, phase margin and CM phase margin moved by at most 0.04 dB and 0.03 deg.
+int2_loop takes the same form (85.00 mV below VCM at ff_cold). The benches
+print the output common mode of both set-ups: int1's servo set-up sits
+25.7 mV below VCM at ff_cold and int2's 94.3 mV below, so the two set-ups
+bracket the clocked levels.
+
+On the merged netlist of 5.6, dynamic gmin stepping still fails in 13 of the
+50 operating points at tt and 32 at ff_cold, where true gmin stepping then
+converges, and int1_loop took 167 and 224 CPU seconds there (`signoff sim`).
+The same deck took 111 s beside another run and 146 s alone, so CPU seconds
+read here move by a quarter from run to run.
+
 2 Integrators
 =============
 
@@ -735,3 +760,36 @@ analog and event-driven solutions, and ngspice gave the operating point up. The
 whole-modulator decks now start q and qb resolved with .ic, so the logic input
 cannot alternate there. The same alignment deck converged with it, and also in
 one rerun without it, so the failure does not recur on every run.
+
+5.6 Every drawn finger simulated as a device
+--------------------------------------------
+
+Magic writes each gate finger and each MIM unit of the drawn int1 as a device
+of its own: 298 transistors and 78 MIM units, where the schematic holds 172
+devices with nf and m. Each finger is a BSIM4 instance that ngspice evaluates
+at every Newton iteration, and device evaluation is most of the transient's
+time (1.4). In a scratch run of the first 2.5 us of the 27-degree tone at tt,
+ngspice alone on the machine, the transient took 70.7 s with Magic's netlist.
+Written with each group of parallel fingers (same four nets, model, w and l,
+drain and source either way round) and each group of MIM units between the
+same plates as one device with m = N and mult = N, the same circuit has 159
+devices and 2,993 equations instead of 3,753, and took 48.3 s. u1 and u2 at
+the end of each phase 1 differ by at most 0.08 and 0.07 mV between the two
+netlists, and int1's output common mode by at most 0.15 mV, which is the
+difference that the time steps alone make. A first attempt wrote each group as
+one device of the total width with nf = N, as the schematic does; that moved
+int1's output common mode by 7 mV, because BSIM4 does not model nf fingers as
+N separate devices, so it was not taken.
+
+The modulator benches now simulate that netlist (`make merged`,
+scripts/merge_fingers.tcl, spoqi.toml's `extracted`): Magic's netlist from
+`signoff extract`, with the schematic's net names, merged. Sign-off matches it
+to the schematic in every run, and int1's own sign-off (int1.toml) still
+simulates Magic's netlist as it is. mult = N gives each group one mismatch draw
+with the sigma of its whole area, the spread of the mean of N finger draws.
+With it, `signoff sim signoff/spoqi.toml BENCH --corner tt` gave: tones 14.0
+CPU minutes in all (three tones and the alignment run) against about 24 in
+the last clean-clone run, with the same codes, 450/359, 78/359 and 359/78;
+startup 2.7 CPU minutes (1.321 us, 26 settled clocks left, as before); the
+mismatch bench's run without mismatch 40.7 s against 63.8 s on Magic's
+netlist (scratch, one after the other).
