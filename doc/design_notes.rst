@@ -793,3 +793,10 @@ the last clean-clone run, with the same codes, 450/359, 78/359 and 359/78;
 startup 2.7 CPU minutes (1.321 us, 26 settled clocks left, as before); the
 mismatch bench's run without mismatch 40.7 s against 63.8 s on Magic's
 netlist (scratch, one after the other).
+
+In the clean-clone CI run at d29a89e, the first on the merged netlist, the
+sign-off runs took 167.9 CPU minutes against 226.1 in the run before (tones
+88.3 against 114.9, startup 18.5 against 26.1, int1_loop 11.5 against 23.1,
+mismatch 14.9 against 20.9), with the same codes at all four corners. int1's
+settling read 36.52 ns at ss_hot on the merged netlist and 36.51 ns on Magic's
+in the same run.

@@ -27,42 +27,43 @@ or fast mode (32 clocks per channel, 125 kS/s complex). Full scale is
 
 The first integrator is drawn (250 x 285 um, 71,250 um2, in layout/ and in
 doc/int1_layout.png) and passes DRC and LVS. Every bench that holds int1 now
-simulates its extracted netlist (capacitance only); the other blocks are still
+simulates its extracted netlist (capacitance only), with each group of parallel
+fingers and MIM units written as one device of m units (design notes 5.6); int1's
+own sign-off simulates Magic's netlist as it is. The other blocks are still
 schematics with estimated wire loads. The bias headroom rows run on the
 schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. No
-figure comes from a model yet. Each figure names its run: `signoff sim
-signoff/spoqi.toml BENCH --corner C` of the bench alone (sim), the crossed-corner
-run (`make crossed`, design notes 1.11), or a sign-off run of one configuration
-(sign-off). The clean-clone CI run of this change prints every row at every
-corner, and its closing note gives them.
+figure comes from a model yet. Each figure names its run: the clean-clone CI
+run at commit d29a89e (CI), `signoff sim signoff/spoqi.toml BENCH --corner C`
+of the bench alone (sim), the crossed-corner run (`make crossed`, design notes
+1.11), or `make hold`.
 
 | Row | Limit | Worst (corner) | Run | Status |
 |---|---|---|---|---|
-| int1 loop gain over 0.8 Vpp output | at least 60 dB | 76.7 dB at tt; 57.7 dB at ff, 85 C, 1.7 V | sim; crossed | met at tt, missed at one crossing (pending) |
-| int1 phase margin, differential and CM | at least 55 deg | 77.7 and 70.1 deg at tt; 63.9 and 62.1 deg crossed | sim; crossed | met, extracted |
-| int2 loop gain, phase margin, CM phase margin | 60 dB, 55 deg, 55 deg | 80.6 dB, 85.0 deg, 74.1 deg at tt; 62.6 dB, 76.3 deg, 66.7 deg crossed | sim; crossed | met, schematic |
-| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 36.8 ns (ff_cold) | sim, four corners, signoff/int1.toml | met, extracted |
-| Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt), 1 LSB (ff_cold) | sim | met, extracted |
-| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | sim, before xtrtol | met, extracted |
-| Supply power, slow mode | at most 2.5 mW | 0.995 mW (tt) | sim, before xtrtol | met, extracted |
-| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.54 mV (ss_cold) | sim, mismatch without samples, four corners | met, extracted |
-| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (tt) | sim | met, extracted |
-| Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | sign-off of signoff/schematic.toml | met, schematic |
+| int1 loop gain over 0.8 Vpp output | at least 60 dB | 71.8 dB (ss_hot); 57.7 dB at ff, 85 C, 1.7 V | CI; crossed | met at the four corners, missed at one crossing (pending) |
+| int1 phase margin, differential and CM | at least 55 deg | 73.6 and 68.0 deg (ss_hot); 63.9 and 62.1 deg crossed | CI; crossed | met, extracted |
+| int2 loop gain, phase margin, CM phase margin | 60 dB, 55 deg, 55 deg | 75.0 dB, 81.7 deg, 73.2 deg (ss_hot); 62.6 dB, 76.3 deg, 66.7 deg crossed | CI; crossed | met, schematic |
+| int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 36.5 ns (ss_hot), Magic's netlist and the merged one alike | CI, signoff/int1.toml and signoff/spoqi.toml | met, extracted |
+| Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt, ss_cold), 1 LSB (ss_hot, ff_cold) | CI | met, extracted |
+| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | CI | met, extracted |
+| Supply power, slow mode | at most 2.5 mW | 0.996 mW (tt) | CI | met, extracted |
+| I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.46 mV (ss_cold) | CI | met, extracted |
+| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
+| Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 5.93 mV (I), 3.14 mV (Q) at tt | `make hold` | missed, pending |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
-| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117 uV (tt) | sim | missed, extracted |
+| Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117.4 uV (ff_cold), 90.8 to 117.4 uV | CI | missed at three corners, extracted |
 
-The test tones are 0.795 FS at 27, 153 and 297 degrees. At tt on the extracted
-int1 the circuit's codes equal the ideal codes of the held samples (450/359,
-78/359 and 359/78), whose decisions keep at least 16.5 mV from a tie. The
-conversions now start with the common modes settled (design notes 1.9): at the
-first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and u2 at
-0.846 V at tt. The offset and gain error rows were last measured on the
-schematics (-30.1 to +20.5 mV and -0.148 to +0.021 %, 3 sigma of 8 samples)
-and come from the CI run of this change on the drawn int1.
+The test tones are 0.795 FS at 27, 153 and 297 degrees. In the CI run the
+circuit's codes were 450/359, 78/359 and 359/78 at tt and ss_cold, the ideal
+codes of the held samples, 450/358, 78/359 and 358/78 at ss_hot, and 451/359,
+77/360 and 359/77 at ff_cold; the ideal codes keep at least 10.9 mV from a tie
+(ff_cold). The conversions start with the common modes settled (design notes
+1.9): at the first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and
+u2 at 0.846 V at tt. Offset and gain error, 3 sigma of 8 mismatch samples at
+tt in the CI run: -19.3 to +17.7 mV and -0.023 to +0.411 %.
 
 ## 2 Getting started
 
@@ -97,7 +98,7 @@ The sources are arranged as follows.
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
-| `scripts/` | netlisting, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
+| `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
 | `signoff/` | sign-off configurations (modulator, drawn first integrator, bias headroom on the schematics), the locked limits and the pending list |
 | `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
 | `signoff/outside/` | the int1 hold bench and its rows, run outside CI by `make hold` |
@@ -133,8 +134,9 @@ comparator input is named `bit_in`, since `bit` is a SystemVerilog keyword.
 ## 5 Verification
 
 `.ci/run` installs the packages that it uses, builds every netlist, the int1
-layout (`make layout`, Magic in batch) and the logic image from source, runs
-`make test`, then `make signoff`. That runs `signoff run` on signoff/int1.toml,
+layout (`make layout`, Magic in batch), its merged extracted netlist (`make
+merged`: `signoff extract`, then scripts/merge_fingers.tcl) and the logic image
+from source, runs `make test`, then `make signoff`. That runs `signoff run` on signoff/int1.toml,
 signoff/schematic.toml and signoff/spoqi.toml and prints the minutes of each
 check, ngspice's own CPU minutes for each bench (every deck leaves them in its
 run folder), the process CPU minutes of each configuration and their sum, and
@@ -147,15 +149,18 @@ included schematic netlists. The layout fault joins one CI unit to the wrong
 pair and is caught by LVS. The modulator's planted circuit fault
 cuts OTA2's compensation capacitors and is caught by int2's phase margin.
 
-The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run of
-this change took 35 minutes on 8 cores and 226 CPU minutes, so the budget is
-not met yet; the tones take 115 of them. ngspice lowers its truncation
-tolerance sevenfold in any deck with XSPICE devices, so the tones and slow
-decks, which hold the sequencer, restore the default with `set xtrtol=7`
-(design notes 1.10). A fast-mode tone then takes about 9 CPU minutes at typical
-on the extracted int1, against 14 minutes on the schematics before. The int1
-hold bench takes 53 CPU minutes at typical and runs outside CI by `make hold`
-(signoff/outside/hold.toml); it stays on the pending list.
+The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run at
+d29a89e took 28.6 minutes on 8 cores, with two other ngspice runs on the
+machine, and 167.9 CPU minutes over the three configurations, so the budget is
+met. The tones took 88.3 of them, startup 18.5, mismatch 14.9, int1_loop 11.5
+and slow 11.2. Three changes brought it there from 611 CPU minutes: a clock
+generator of 138 transistors instead of 370 (design notes 1.6); `set xtrtol=7`
+in the tones and slow decks, since ngspice lowers its truncation tolerance
+sevenfold in any deck with XSPICE devices (1.10); and the merged netlist of the
+drawn int1, which ngspice evaluates in about two thirds of the time of Magic's
+finger-by-finger netlist (5.6). The int1 hold bench takes about an hour of CPU
+at typical and runs outside CI by `make hold` (signoff/outside/hold.toml); it
+stays on the pending list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
 process, supply, temperature and passives that the four locked corners leave
