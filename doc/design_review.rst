@@ -161,7 +161,10 @@ list of the sign-off configuration.
        1.6), and a larger charge tolerance that would have met it moved codes
        at ss_cold and ss_hot. With xtrtol = 7 a tone takes about 9 CPU
        minutes at tt on the extracted int1 (sim), and one of six compared codes
-       moved by 1 LSB toward the ideal (design notes 1.10).
+       moved by 1 LSB toward the ideal (design notes 1.10). With the drawn
+       int1's parallel fingers merged (design notes 5.6) the clean-clone CI run
+       at d29a89e took 167.9 CPU minutes and 28.6 minutes on 8 cores, within
+       the budget of 200.
    * - R5
      - Fast-mode code errors of 2 to 3 LSB followed one pattern per tone at
        every corner, and without mismatch offset_q read +4.3 mV against -0.6 mV
