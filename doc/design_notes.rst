@@ -800,3 +800,64 @@ sign-off runs took 167.9 CPU minutes against 226.1 in the run before (tones
 mismatch 14.9 against 20.9), with the same codes at all four corners. int1's
 settling read 36.52 ns at ss_hot on the merged netlist and 36.51 ns on Magic's
 in the same run.
+
+5.7 Charge carried between the CI pairs at each channel swap
+------------------------------------------------------------
+
+The int1 hold bench (design review L2) holds CI_I near +0.32 V and CI_Q near
+-0.32 V for 64 clocks of zero net charge. On the merged netlist at tt (`make
+hold`) the states moved by -4.56 mV (I) and +4.62 mV (Q), against 0.077 mV;
+with the two levels exchanged they moved by +8.13 and -7.84 mV. Each state
+thus moves toward the other channel's, by about 0.2 mV per clock for 0.64 V
+between them, with a smaller part that does not change sign. Three scratch
+runs of 16 clocks on the same deck, each with other levels, tell the parts
+apart (shifts of I and Q):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Levels
+     - I
+     - Q
+   * - I +0.32 V, Q -0.32 V
+     - -1.07 mV
+     - +1.07 mV
+   * - I -0.32 V, Q -0.32 V
+     - +0.48 mV
+     - -0.09 mV
+   * - I 0 V, Q -0.32 V
+     - -0.43 mV
+     - +0.45 mV
+
+With both pairs at one level the shift nearly vanishes, and a pair at 0 V is
+pulled toward the other; so charge passes from one pair to the other, about
+2e-4 of the difference of the two states at each swap, which is the sharing
+that L2 names. The first suspect, the 49 fF between adjacent I and Q plate
+buses of the array (sip beside sqp, oip beside oqp), is not the cause: with
+every coupling capacitor between the I and Q plates moved to ground in a copy
+of the netlist, the first case read -1.14 and +1.16 mV. The waveform of that
+case (a scratch run of its first 14 clocks that saves the plates) shows where
+the charge goes. At each p2 fall the sampler's and DAC's switches open while
+the summing nodes are still joined to the pair that has just integrated, and
+the summing nodes move by about 1 mV differential; with a zero input only the
+DAC's plates differ between p and n, and after each hold the state had moved
+on in the direction of its own last step, by up to 1.3 mV, so the kick
+follows the decision. The select swaps about 2 ns after the p2 fall, inside
+the non-overlap gap, before the OTA has taken that kick onto the pair. What
+is still on the summing nodes' own capacitance then goes into the other pair
+when it is joined, and the floating pair's plates follow the summing nodes
+through their switches while these swing by 0.2 to 0.4 V after each swap.
+This reading of the waveform is not yet confirmed by a run with the kick
+removed. A run with
+int1's select delayed by an RC of 8 ns, to let the OTA take the kick first,
+broke the bench's step sequence (the levels reached only +-0.17 V) and gave no
+figure.
+
+The mend that follows is the bottom-plate order for the DAC in phase 2: its
+summing-side switches open on an early phase before the reference-side ones,
+as the sampler does in phase 1, so that no decision-dependent charge reaches
+the summing nodes after the pair has integrated. It needs an early p2 from
+clkgen, a port on the DAC and every bench that drives it, and the hold bench
+again at the corners; it is not made yet, and the hold rows stay on the
+pending list with the figures above.

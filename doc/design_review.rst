@@ -70,7 +70,10 @@ list of the sign-off configuration.
        time); tones at four corners; int1_hold bench (I and Q near +-0.3 V,
        zero net charge, 64 clocks, drift under 0.1 slow-mode LSB), run outside
        CI by `make hold` for its CPU time. Its first run missed the rows by far,
-       before the select fix of R5, and it is on the pending list.
+       before the select fix of R5. On the merged extracted int1 at tt it reads
+       4.56 and 4.62 mV against 0.077 mV: charge still passes between the pairs
+       at each swap, about 2e-4 of their difference, and the plate coupling is
+       not the cause (design notes 5.7). The rows stay on the pending list.
    * - L3
      - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
        overdrive, so its Ron reaches tens of kilohms.
