@@ -837,27 +837,26 @@ that L2 names. The first suspect, the 49 fF between adjacent I and Q plate
 buses of the array (sip beside sqp, oip beside oqp), is not the cause: with
 every coupling capacitor between the I and Q plates moved to ground in a copy
 of the netlist, the first case read -1.14 and +1.16 mV. The waveform of that
-case (a scratch run of its first 14 clocks that saves the plates) shows where
-the charge goes. At each p2 fall the sampler's and DAC's switches open while
-the summing nodes are still joined to the pair that has just integrated, and
-the summing nodes move by about 1 mV differential; with a zero input only the
-DAC's plates differ between p and n, and after each hold the state had moved
-on in the direction of its own last step, by up to 1.3 mV, so the kick
-follows the decision. The select swaps about 2 ns after the p2 fall, inside
-the non-overlap gap, before the OTA has taken that kick onto the pair. What
-is still on the summing nodes' own capacitance then goes into the other pair
-when it is joined, and the floating pair's plates follow the summing nodes
-through their switches while these swing by 0.2 to 0.4 V after each swap.
-This reading of the waveform is not yet confirmed by a run with the kick
-removed. A run with
-int1's select delayed by an RC of 8 ns, to let the OTA take the kick first,
-broke the bench's step sequence (the levels reached only +-0.17 V) and gave no
-figure.
+case (a scratch run of its first 14 clocks that saves the plates) points to
+where the charge goes. At each p2 fall the summing nodes ring by about 1 mV
+differential for a few nanoseconds, and after each hold the state had moved
+on in the direction of its own last step, by up to 1.3 mV. The select swaps
+about 2 ns after the p2 fall, inside the non-overlap gap, while that ringing
+is still on the summing nodes. What is on the summing nodes' own capacitance
+at the swap then goes into the other pair when it is joined, and the
+floating pair's plates follow the summing nodes through their switches while
+these swing by 0.2 to 0.4 V after each swap. Which of the switches that p2
+opens makes the step-dependent part is not found: in the DAC the summing-side
+transfer switches open on p2 itself and the reference switches through a gate
+after them, which is already the bottom-plate order, so the DAC's reference
+switches are not the source by that order alone; the sampler's and the CMFB's
+p2 switches are the other candidates. A run with int1's select delayed by an
+RC of 8 ns, to let the summing nodes settle before the swap, broke the bench's
+step sequence (the levels reached only +-0.17 V) and gave no figure, so this
+reading of the waveform is not confirmed by a run.
 
-The mend that follows is the bottom-plate order for the DAC in phase 2: its
-summing-side switches open on an early phase before the reference-side ones,
-as the sampler does in phase 1, so that no decision-dependent charge reaches
-the summing nodes after the pair has integrated. It needs an early p2 from
-clkgen, a port on the DAC and every bench that drives it, and the hold bench
-again at the corners; it is not made yet, and the hold rows stay on the
-pending list with the figures above.
+Two mends follow from this and neither is made yet: a select that swaps only
+after the summing nodes have settled, which the clkgen timing rows (every
+select edge inside the non-overlap gap, from the same review finding) would
+have to allow, or the removal of the step-dependent kick at its source once it
+is found. The hold rows stay on the pending list with the figures above.
