@@ -23,7 +23,10 @@ build/xschem/%.spice: $(SOURCES)
 # ------------------------------------------------------------------------------
 layout: build/layout/int1.gds
 
+# Magic exits 0 after a script error, so the old GDS is removed first and a
+# failed script leaves none behind.
 build/layout/int1.gds: $(LAYOUT)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 \
 		|| { tail -20 build/layout.log; exit 1; }
 	test -s $@

@@ -44,53 +44,14 @@ namespace eval int_cmfb {
 # ------------------------------------------------------------------------------
 # Drawing primitives
 # ------------------------------------------------------------------------------
-proc int_cmfb::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc int_cmfb::rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc int_cmfb::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# The primitives, devices, rails and channel stubs shared with int_ctrl come
+# from row_cell.tcl; the ones below are this cell's own.
+source [file join [file dirname [info script]] row_cell.tcl]
+row_cell::install int_cmfb
 
 proc int_cmfb::mirror {x} {
     variable width
     return [expr {$width - $x}]
-}
-
-# Generated cells are measured once in their own coordinates (internal units).
-proc int_cmfb::measure {cell layers} {
-    set parent [cellname list self]
-    load $cell
-    snap internal
-    select top cell
-    set outline [box values]
-    set found {}
-    foreach layer $layers {
-        select top cell
-        select clear
-        select area $layer
-        lappend found [select bbox]
-    }
-    select clear
-    load $parent
-    snap internal
-    return [list $outline {*}$found]
-}
-
-proc int_cmfb::make {model params layers} {
-    variable cells
-    set key [list $model $params]
-    if {![dict exists $cells $key]} {
-        set cell [magic::gencell_makecell sky130::$model {*}$params]
-        dict set cells $key [list $cell {*}[measure $cell $layers]]
-    }
-    return [dict get $cells $key]
 }
 
 # Places a cell so that its own point (dx, dy) lands on (x, y), all in um.
@@ -112,77 +73,10 @@ proc int_cmfb::place {name cell outline dx dy x y {flip 0}} {
 }
 
 # ------------------------------------------------------------------------------
-# Transistors
-# ------------------------------------------------------------------------------
-# An n device hangs below ndiff_top with its gate contact on top, a p device
-# stands on pdiff_bottom with its gate contact below, so that every contact
-# faces the channel.
-proc int_cmfb::mos {name model w l x row} {
-    variable ndiff_top
-    variable pdiff_bottom
-    if {$row eq "n"} {
-        set params [list w $w l $l nf 1 guard 0 topc 1 botc 0]
-        set diff ndiff
-    } else {
-        set params [list w $w l $l nf 1 guard 0 topc 0 botc 1]
-        set diff pdiff
-    }
-    lassign [make $model $params [list $diff polycont]] cell outline dbox pbox
-    lassign $dbox dx1 dy1 dx2 dy2
-    lassign $pbox px1 py1 px2 py2
-    if {$row eq "n"} {
-        set y0 [expr {$ndiff_top - $dy2 / 200.0}]
-    } else {
-        set y0 [expr {$pdiff_bottom - $dy1 / 200.0}]
-    }
-    place $name $cell $outline 0.0 0.0 $x $y0
-    set half_l [expr {$l / 2.0}]
-    return [dict create x $x row $row \
-        y1     [expr {$y0 + $dy1 / 200.0}] \
-        y2     [expr {$y0 + $dy2 / 200.0}] \
-        gate   [expr {$y0 + ($py1 + $py2) / 400.0}] \
-        left   [list [expr {$x + $dx1 / 200.0 + 0.03}] [expr {$x - $half_l - 0.03}]] \
-        right  [list [expr {$x + $half_l + 0.03}] [expr {$x + $dx2 / 200.0 - 0.03}]]]
-}
-
-proc int_cmfb::middle {device} {
-    return [expr {([dict get $device y1] + [dict get $device y2]) / 2.0}]
-}
-
-# Source or drain strip carried sideways to a column, which then runs to the channel.
-proc int_cmfb::jog {device side column net} {
-    variable wire
-    set y [middle $device]
-    lassign [dict get $device $side] s1 s2
-    set half [expr {$wire / 2.0}]
-    if {$column > $s2} {
-        rect metal1 $s1 [expr {$y - 0.15}] [expr {$column + $half}] [expr {$y + 0.15}]
-    } else {
-        rect metal1 [expr {$column - $half}] [expr {$y - 0.15}] $s2 [expr {$y + 0.15}]
-    }
-    stub $net [dict get $device row] $column $y
-}
-
-proc int_cmfb::gate {device net} {
-    stub $net [dict get $device row] [dict get $device x] [dict get $device gate]
-}
-
-# ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 # Metal2 runs along the channel, metal1 stubs come up from the n row and down
 # from the p row, metal3 stubs come down from the capacitors.
-proc int_cmfb::stub {net side x y} {
-    variable stubs
-    lappend stubs [list $net $side $x $y]
-}
-
-proc int_cmfb::track_y {index} {
-    variable track_y0
-    variable track_pitch
-    return [expr {$track_y0 + $index * $track_pitch}]
-}
-
 proc int_cmfb::check_stubs {} {
     variable stubs
     foreach a $stubs {
@@ -294,41 +188,6 @@ proc int_cmfb::mim {name size x1 top bottom flip} {
 }
 
 # ------------------------------------------------------------------------------
-# Rails, taps and well
-# ------------------------------------------------------------------------------
-proc int_cmfb::rails {} {
-    variable width
-    variable height
-    variable rail
-    variable nwell_bottom
-    set x1 0.5
-    set x2 [expr {$width - 0.5}]
-
-    rect metal1 0 0 $width $rail
-    rect psubdiff $x1 0.7 $x2 1.3
-    rect psubdiffcont [expr {$x1 + 0.1}] 0.915 [expr {$x2 - 0.1}] 1.085
-    rect locali $x1 0.8 $x2 1.2
-    rect viali [expr {$x1 + 0.1}] 0.915 [expr {$x2 - 0.1}] 1.085
-
-    set top [expr {$height - 1.0}]
-    rect nwell 0 $nwell_bottom $width $height
-    rect metal1 0 [expr {$height - $rail}] $width $height
-    rect nsubdiff $x1 [expr {$top - 0.3}] $x2 [expr {$top + 0.3}]
-    rect nsubdiffcont [expr {$x1 + 0.1}] [expr {$top - 0.085}] [expr {$x2 - 0.1}] [expr {$top + 0.085}]
-    rect locali $x1 [expr {$top - 0.2}] $x2 [expr {$top + 0.2}]
-    rect viali [expr {$x1 + 0.1}] [expr {$top - 0.085}] [expr {$x2 - 0.1}] [expr {$top + 0.085}]
-
-    pin vss metal1 0 0 $width $rail
-    pin vdd metal1 0 [expr {$height - $rail}] $width $height
-}
-
-proc int_cmfb::pin {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
-}
-
-# ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 # Each transmission gate is an n and a p device on the same two nets. The p
@@ -395,7 +254,7 @@ proc draw_int_cmfb {} {
     int_cmfb::route
     dict for {net place} [int_cmfb_pins] {
         lassign $place x y
-        int_cmfb::pin $net metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] \
+        int_cmfb::label_port $net metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] \
             [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
     select top cell

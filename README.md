@@ -94,7 +94,7 @@ The sources are arranged as follows.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells sh, int1, int2, comp, dac and clkgen, with their inner subcircuits |
-| `layout/` | Magic Tcl layout of int1: OTA, CI array, switch gates, CMFB and the top cell |
+| `layout/` | Magic Tcl layout of int1: OTA, CI array, switch gates, CMFB, the procedures that the gate and CMFB rows share, and the top cell |
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
