@@ -846,11 +846,13 @@ is still on the summing nodes. What is on the summing nodes' own capacitance
 at the swap then goes into the other pair when it is joined, and the
 floating pair's plates follow the summing nodes through their switches while
 these swing by 0.2 to 0.4 V after each swap. Which of the switches that p2
-opens makes the step-dependent part is not found: in the DAC the summing-side
+opens makes the step-dependent part is not found. In the DAC the summing-side
 transfer switches open on p2 itself and the reference switches through a gate
-after them, which is already the bottom-plate order, so the DAC's reference
-switches are not the source by that order alone; the sampler's and the CMFB's
-p2 switches are the other candidates. A run with int1's select delayed by an
+after them, which is already the bottom-plate order; two scratch runs of the
+first case with the reference switches' gate driven through two and four more
+gates (about 0.6 and 1.2 ns later) read -1.07 and +1.07 mV, unchanged, so the
+DAC's reference switches are not the source. The sampler's and the CMFB's p2
+switches are the candidates left. A run with int1's select delayed by an
 RC of 8 ns, to let the summing nodes settle before the swap, broke the bench's
 step sequence (the levels reached only +-0.17 V) and gave no figure, so this
 reading of the waveform is not confirmed by a run.
