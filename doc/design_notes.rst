@@ -851,8 +851,13 @@ transfer switches open on p2 itself and the reference switches through a gate
 after them, which is already the bottom-plate order; two scratch runs of the
 first case with the reference switches' gate driven through two and four more
 gates (about 0.6 and 1.2 ns later) read -1.07 and +1.07 mV, unchanged, so the
-DAC's reference switches are not the source. The sampler's and the CMFB's p2
-switches are the candidates left. A run with int1's select delayed by an
+DAC's reference switches are not the source. Two candidates are left. One is
+the sampler's and the CMFB's p2 switches. The other is the summing-side
+select switch itself: while the pair floats, its summing-side plates sip and
+sin sat 36 to 64 mV apart in the waveform (the output-side PMOS of 100 um
+injects a charge that follows the state onto the floating plates when it
+opens), so the switch's channel charge, drawn partly from the plate when it
+closes again, differs between p and n. A run with int1's select delayed by an
 RC of 8 ns, to let the summing nodes settle before the swap, broke the bench's
 step sequence (the levels reached only +-0.17 V) and gave no figure, so this
 reading of the waveform is not confirmed by a run.
