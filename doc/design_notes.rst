@@ -850,16 +850,16 @@ opens makes the step-dependent part is not found. In the DAC the summing-side
 transfer switches open on p2 itself and the reference switches through a gate
 after them, which is already the bottom-plate order; two scratch runs of the
 first case with the reference switches' gate driven through two and four more
-gates (about 0.6 and 1.2 ns later) read -1.07 and +1.07 mV, unchanged, so the
-DAC's reference switches are not the source. Two candidates are left. One is
-the sampler's and the CMFB's p2 switches. The other is the summing-side
-select switch itself: while the pair floats, its summing-side plates sip and
-sin sat 36 to 64 mV apart in the waveform (the output-side PMOS of 100 um
-injects a charge that follows the state onto the floating plates when it
-opens), so the switch's channel charge, drawn partly from the plate when it
-closes again, differs between p and n. A run with int1's select delayed by an
-RC of 8 ns, to let the summing nodes settle before the swap, broke the bench's
-step sequence (the levels reached only +-0.17 V) and gave no figure, so this
+gates (about 0.6 and 1.2 ns later) both read -1.07 and +1.07 mV, unchanged, so the
+DAC's reference switches are not the source. Two more scratch runs of the
+first case tried the other switches that move at the p2 fall. With the
+sampler's hold switches (the Cs plates to VCM) driven two gates later, the
+shifts read -0.95 and +0.97 mV, a tenth less. With the output-side select
+PMOS of int1 at a tenth of its width, since it injects a charge that follows
+the state onto the floating plates (whose summing-side plates sat 36 to 64 mV
+apart in the waveform), they read -1.39 and +1.40 mV, more. Neither is the
+main source. A run with int1's select delayed by an RC of 8 ns, to let the
+summing nodes settle before the swap, broke the bench's step sequence (the levels reached only +-0.17 V) and gave no figure, so this
 reading of the waveform is not confirmed by a run.
 
 Two mends follow from this and neither is made yet: a select that swaps only
