@@ -859,8 +859,9 @@ PMOS of int1 at a tenth of its width, since it injects a charge that follows
 the state onto the floating plates (whose summing-side plates sat 36 to 64 mV
 apart in the waveform), they read -1.39 and +1.40 mV, more. Neither is the
 main source. A run with int1's select delayed by an RC of 8 ns, to let the
-summing nodes settle before the swap, broke the bench's step sequence (the levels reached only +-0.17 V) and gave no figure, so this
-reading of the waveform is not confirmed by a run.
+summing nodes settle before the swap, broke the bench's step sequence (the
+levels reached only +-0.17 V) and gave no figure, so this reading of the
+waveform is not confirmed by a run.
 
 Two mends follow from this and neither is made yet: a select that swaps only
 after the summing nodes have settled, which the clkgen timing rows (every
