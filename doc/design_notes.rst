@@ -799,7 +799,8 @@ sign-off runs took 167.9 CPU minutes against 226.1 in the run before (tones
 88.3 against 114.9, startup 18.5 against 26.1, int1_loop 11.5 against 23.1,
 mismatch 14.9 against 20.9), with the same codes at all four corners. int1's
 settling read 36.52 ns at ss_hot on the merged netlist and 36.51 ns on Magic's
-in the same run.
+in the same run. The clean-clone run at 6eb16c7, with nothing else on the
+machine, took 155.9 CPU minutes and printed the same figures.
 
 5.7 Charge carried between the CI pairs at each channel swap
 ------------------------------------------------------------

@@ -150,16 +150,17 @@ pair and is caught by LVS. The modulator's planted circuit fault
 cuts OTA2's compensation capacitors and is caught by int2's phase margin.
 
 The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run at
-d29a89e took 28.6 minutes on 8 cores, with two other ngspice runs on the
-machine, and 167.9 CPU minutes over the three configurations, so the budget is
-met. The tones took 88.3 of them, startup 18.5, mismatch 14.9, int1_loop 11.5
-and slow 11.2. Three changes brought it there from 611 CPU minutes: a clock
+6eb16c7 took 23.8 minutes on 8 cores and 155.9 CPU minutes over the three
+configurations, so the budget is met: tones 78.6, startup 19.2, int1_loop
+14.6, mismatch 11.1 and slow 9.4. The run at d29a89e, with two other ngspice
+runs on the machine, took 28.6 minutes and 167.9 CPU minutes and printed the
+same figures and codes. Three changes brought it there from 611 CPU minutes: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set xtrtol=7`
 in the tones and slow decks, since ngspice lowers its truncation tolerance
 sevenfold in any deck with XSPICE devices (1.10); and the merged netlist of the
 drawn int1, which ngspice evaluates in about two thirds of the time of Magic's
-finger-by-finger netlist (5.6). The int1 hold bench takes about an hour of CPU
-at typical and runs outside CI by `make hold` (signoff/outside/hold.toml); it
+finger-by-finger netlist (5.6). The int1 hold bench takes 34 CPU minutes at
+typical on the merged netlist and runs outside CI by `make hold` (signoff/outside/hold.toml); it
 stays on the pending list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
