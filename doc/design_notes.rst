@@ -859,13 +859,21 @@ shifts read -0.95 and +0.97 mV, a tenth less. With the output-side select
 PMOS of int1 at a tenth of its width, since it injects a charge that follows
 the state onto the floating plates (whose summing-side plates sat 36 to 64 mV
 apart in the waveform), they read -1.39 and +1.40 mV, more. Neither is the
-main source. A run with int1's select delayed by an RC of 8 ns, to let the
+main source. The CMFB's phase-2 switches are: with their gates (the
+transmission gates that join the refresh capacitors to outp, outn and cmc)
+driven through an RC that opens them about 3.5 ns after the p2 fall, after
+the select has swapped, the shifts read +0.79 and -0.78 mV, the sign
+reversed. These gates open on p2 and inject onto outp and outn a charge that
+follows the output voltage; where that kick lands depends on whether the
+select has swapped yet. A run with int1's select delayed by an RC of 8 ns, to let the
 summing nodes settle before the swap, broke the bench's step sequence (the
 levels reached only +-0.17 V) and gave no figure, so this reading of the
 waveform is not confirmed by a run.
 
-Two mends follow from this and neither is made yet: a select that swaps only
-after the summing nodes have settled, which the clkgen timing rows (every
-select edge inside the non-overlap gap, from the same review finding) would
-have to allow, or the removal of the step-dependent kick at its source once it
-is found. The hold rows stay on the pending list with the figures above.
+The mend is in the CMFB: switches whose injection does not follow the output
+(the n and p halves of each gate balanced, or dummy halves), or gates that
+open on an early phase so that the OTA takes the kick onto the pair that
+made it before the select swaps, which turns the sharing into a small leak of
+the pair's own state. Either changes the drawn int_cmfb and needs the hold
+bench again at the corners; neither is made yet, and the hold rows stay on
+the pending list with the figures above.

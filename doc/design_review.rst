@@ -72,8 +72,9 @@ list of the sign-off configuration.
        CI by `make hold` for its CPU time. Its first run missed the rows by far,
        before the select fix of R5. On the merged extracted int1 at tt it reads
        4.56 and 4.62 mV against 0.077 mV: charge still passes between the pairs
-       at each swap, about 2e-4 of their difference, and the plate coupling is
-       not the cause (design notes 5.7). The rows stay on the pending list.
+       at each swap, about 2e-4 of their difference. The plate coupling is not
+       the cause; the CMFB's phase-2 gates, which open 2 ns before the select
+       swaps, are (design notes 5.7). The rows stay on the pending list.
    * - L3
      - An nfet_01v8 passing 0.9 V at ss, -40 C and 1.7 V has a few mV of gate
        overdrive, so its Ron reaches tens of kilohms.
