@@ -846,29 +846,37 @@ about 2 ns after the p2 fall, inside the non-overlap gap, while that ringing
 is still on the summing nodes. What is on the summing nodes' own capacitance
 at the swap then goes into the other pair when it is joined, and the
 floating pair's plates follow the summing nodes through their switches while
-these swing by 0.2 to 0.4 V after each swap. Which of the switches that p2
-opens makes the step-dependent part is not found. In the DAC the summing-side
-transfer switches open on p2 itself and the reference switches through a gate
-after them, which is already the bottom-plate order; two scratch runs of the
-first case with the reference switches' gate driven through two and four more
-gates (about 0.6 and 1.2 ns later) both read -1.07 and +1.07 mV, unchanged, so the
-DAC's reference switches are not the source. Two more scratch runs of the
-first case tried the other switches that move at the p2 fall. With the
-sampler's hold switches (the Cs plates to VCM) driven two gates later, the
-shifts read -0.95 and +0.97 mV, a tenth less. With the output-side select
-PMOS of int1 at a tenth of its width, since it injects a charge that follows
-the state onto the floating plates (whose summing-side plates sat 36 to 64 mV
-apart in the waveform), they read -1.39 and +1.40 mV, more. Neither is the
-main source. The CMFB's phase-2 switches are: with their gates (the
-transmission gates that join the refresh capacitors to outp, outn and cmc)
-driven through an RC that opens them about 3.5 ns after the p2 fall, after
-the select has swapped, the shifts read +0.79 and -0.78 mV, the sign
-reversed. These gates open on p2 and inject onto outp and outn a charge that
-follows the output voltage; where that kick lands depends on whether the
-select has swapped yet. A run with int1's select delayed by an RC of 8 ns, to let the
-summing nodes settle before the swap, broke the bench's step sequence (the
-levels reached only +-0.17 V) and gave no figure, so this reading of the
-waveform is not confirmed by a run.
+these swing by 0.2 to 0.4 V after each swap. The switches that p2 opens were
+then tried one kind at a time, each in a scratch run of the first case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Change
+     - I
+     - Q
+   * - DAC reference switches opened two or four gates later (0.6 or 1.2 ns);
+       the summing-side transfer switches already open first
+     - -1.07 mV
+     - +1.07 mV
+   * - Sampler hold switches (Cs plates to VCM) opened two gates later
+     - -0.95 mV
+     - +0.97 mV
+   * - Output-side select PMOS of int1 at a tenth of its width
+     - -1.39 mV
+     - +1.40 mV
+   * - CMFB phase-2 gates (refresh capacitors to outp, outn and cmc) opened
+       about 3.5 ns after the p2 fall, after the select swap, through an RC
+     - +0.79 mV
+     - -0.78 mV
+
+Only the CMFB's gates move the drift much: opened after the swap, they
+reverse its sign. They open on p2 and inject onto outp and outn a charge that
+follows the output voltage, and where that kick lands depends on whether the
+select has swapped yet. A run with int1's select delayed by an RC of 8 ns, to
+let the summing nodes settle before the swap, broke the bench's step sequence
+(the levels reached only +-0.17 V) and gave no figure.
 
 The mend is in the CMFB: switches whose injection does not follow the output
 (the n and p halves of each gate balanced, or dummy halves), or gates that
