@@ -870,18 +870,25 @@ then tried one kind at a time, each in a scratch run of the first case:
        about 3.5 ns after the p2 fall, after the select swap, through an RC
      - +0.79 mV
      - -0.78 mV
+   * - CMFB output gates with the PMOS at 0.42 um instead of 2 um, so that
+       its channel area equals the NMOS's
+     - -0.89 mV
+     - +0.89 mV
+   * - CMFB output gates with the NMOS at 4.7 um instead of 1 um, the same
+       balance from the other side
+     - -1.47 mV
+     - +1.48 mV
 
 Only the CMFB's gates move the drift much: opened after the swap, they
-reverse its sign. They open on p2 and inject onto outp and outn a charge that
-follows the output voltage, and where that kick lands depends on whether the
-select has swapped yet. A run with int1's select delayed by an RC of 8 ns, to
+reverse its sign, and the drift grows and shrinks with the gates' total
+channel charge, whether or not the n and p halves balance. Where their kick
+on outp and outn lands depends on whether the select has swapped yet. A run with int1's select delayed by an RC of 8 ns, to
 let the summing nodes settle before the swap, broke the bench's step sequence
 (the levels reached only +-0.17 V) and gave no figure.
 
-The mend is in the CMFB: switches whose injection does not follow the output
-(the n and p halves of each gate balanced, or dummy halves), or gates that
-open on an early phase so that the OTA takes the kick onto the pair that
-made it before the select swaps, which turns the sharing into a small leak of
-the pair's own state. Either changes the drawn int_cmfb and needs the hold
-bench again at the corners; neither is made yet, and the hold rows stay on
-the pending list with the figures above.
+Balanced halves are thus no mend. What is left is the gates' timing: CMFB
+gates that open on an early phase, so that the OTA takes their kick onto the
+pair that made it before the select swaps, which turns the sharing into a
+small leak of the pair's own state, or smaller gates. Either changes the
+drawn int_cmfb and needs the hold bench again at the corners; neither is made
+yet, and the hold rows stay on the pending list with the figures above.
