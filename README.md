@@ -154,7 +154,9 @@ The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run at
 configurations, so the budget is met: tones 78.6, startup 19.2, int1_loop
 14.6, mismatch 11.1 and slow 9.4. The run at d29a89e, with two other ngspice
 runs on the machine, took 28.6 minutes and 167.9 CPU minutes and printed the
-same figures and codes. Three changes brought it there from 611 CPU minutes: a clock
+same figures and codes, and the run at 6379e2d, whose changes since 6eb16c7
+are text only, 25.6 minutes and 168.8 CPU minutes: the CPU minutes of one
+design move by about a tenth from run to run on this machine. Three changes brought it there from 611 CPU minutes: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set xtrtol=7`
 in the tones and slow decks, since ngspice lowers its truncation tolerance
 sevenfold in any deck with XSPICE devices (1.10); and the merged netlist of the
