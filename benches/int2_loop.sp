@@ -57,8 +57,8 @@ Xcomp    u1 u1 outp outn latch low qc qbc vdd vss comp
 * at VCMI + 40 mV. The CMFB servo takes a fixed shift (outcm) for that. An
 * operating point with no shift gives the servo's own level, and the shift is
 * the rest to the target, so the set-up lands on it without a high-gain pull,
-* which lost gmin stepping and cost ten times the CPU of a plain set-up
-* (design notes, 1.12).
+* which lost gmin stepping and cost six to nine times the CPU of a plain
+* set-up (design notes, 1.12).
 Vtarget  target   0   0
 Vsumcm   sumcm    0   0
 Voutcm   outcm    0   0

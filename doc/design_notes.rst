@@ -446,7 +446,8 @@ On the merged netlist of 5.6, dynamic gmin stepping still fails in 13 of the
 50 operating points at tt and 32 at ff_cold, where true gmin stepping then
 converges, and int1_loop took 167 and 224 CPU seconds there (`signoff sim`).
 The same deck took 111 s beside another run and 146 s alone, so CPU seconds
-read here move by a quarter from run to run.
+read here move by a quarter from run to run. The headroom bench keeps the
+pull, because it solves only two operating points, and both converge.
 
 2 Integrators
 =============
@@ -768,8 +769,9 @@ Magic writes each gate finger and each MIM unit of the drawn int1 as a device
 of its own: 298 transistors and 78 MIM units, where the schematic holds 172
 devices with nf and m. Each finger is a BSIM4 instance that ngspice evaluates
 at every Newton iteration, and device evaluation is most of the transient's
-time (1.4). In a scratch run of the first 2.5 us of the 27-degree tone at tt,
-ngspice alone on the machine, the transient took 70.7 s with Magic's netlist.
+time (1.4). In a scratch run of the first 2.5 us of the 27-degree tone at tt
+on the extracted int1, ngspice alone on the machine, the transient took 70.7 s
+with Magic's netlist.
 Written with each group of parallel fingers (same four nets, model, w and l,
 drain and source either way round) and each group of MIM units between the
 same plates as one device with m = N and mult = N, the same circuit has 159
@@ -892,3 +894,14 @@ pair that made it before the select swaps, which turns the sharing into a
 small leak of the pair's own state, or smaller gates. Either changes the
 drawn int_cmfb and needs the hold bench again at the corners; neither is made
 yet, and the hold rows stay on the pending list with the figures above.
+
+5.8 Stale layout after a script error
+-------------------------------------
+
+Magic in batch exits 0 after an error in the layout script. While the row
+cells' shared procedures were moved into row_cell.tcl, a namespace slip
+stopped the script before `gds write`, and `make layout` passed with the GDS
+of the run before. The rule now removes the GDS before Magic runs, so a
+failed script leaves none and the rule's size check fails. With the slip
+mended, a KLayout XOR of every layer and of the labels against the earlier
+GDS found no difference.

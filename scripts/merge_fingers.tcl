@@ -1,14 +1,11 @@
 # ==============================================================================
 # merge_fingers.tcl -- one device per parallel group in an extracted netlist
 # ==============================================================================
-# Usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
-#
 # Magic writes every gate finger and every MIM unit of a drawn cell as a device
 # of its own. Fingers that share all four nets, model, w and l are one device in
 # parallel, and so are MIM units between the same two plates. Each such group
-# becomes one instance with m = N, which ngspice evaluates once and multiplies,
-# so the currents and charges are those of the N fingers. mult = N is passed as
-# well, because the kit's FET and MIM subcircuits take their mismatch sigma
+# becomes one instance with m = N, which ngspice evaluates once. mult = N is
+# passed as well, because the kit's FET and MIM subcircuits take their mismatch sigma
 # from w * l * mult: the group then draws once with the sigma of its whole
 # area, the spread of the mean of N independent finger draws. Junction areas
 # and perimeters are the group's mean, so m times them is the group's total.

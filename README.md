@@ -50,7 +50,7 @@ of the bench alone (sim), the crossed-corner run (`make crossed`, design notes
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.46 mV (ss_cold) | CI | met, extracted |
 | Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
-| int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 4.56 mV (I), 4.62 mV (Q) at tt; 8.13 and 7.84 mV with the levels exchanged | `make hold`, and a scratch run with the levels exchanged | missed, pending (design notes 5.7) |
+| int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 4.56 mV (I), 4.62 mV (Q) at tt; 8.13 and 7.84 mV with the levels exchanged | `make hold`, and a scratch run with the levels exchanged | missed, extracted, pending (design notes 5.7) |
 | Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
 | Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
@@ -63,7 +63,8 @@ codes of the held samples, 450/358, 78/359 and 358/78 at ss_hot, and 451/359,
 (ff_cold). The conversions start with the common modes settled (design notes
 1.9): at the first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and
 u2 at 0.846 V at tt. Offset and gain error, 3 sigma of 8 mismatch samples at
-tt in the CI run: -19.3 to +17.7 mV and -0.023 to +0.411 %.
+tt on the extracted int1 in the CI run: -19.3 to +17.7 mV and -0.023 to
++0.411 %.
 
 ## 2 Getting started
 
