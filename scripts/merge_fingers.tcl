@@ -5,9 +5,9 @@
 # of its own. Fingers that share all four nets, model, w and l are one device in
 # parallel, and so are MIM units between the same two plates. Each such group
 # becomes one instance with m = N, which ngspice evaluates once. mult = N is
-# passed as well, because the kit's FET and MIM subcircuits take their mismatch sigma
-# from w * l * mult: the group then draws once with the sigma of its whole
-# area, the spread of the mean of N independent finger draws. Junction areas
+# passed as well, because the kit's FET and MIM subcircuits take their
+# mismatch sigma from w * l * mult. The group then draws once with the sigma
+# of its whole area, the spread of the mean of N independent finger draws. Junction areas
 # and perimeters are the group's mean, so m times them is the group's total.
 # Drain and source of a MOS finger are interchangeable, so a finger drawn the
 # other way round joins its group; a MIM's top plate stays first. Every other
