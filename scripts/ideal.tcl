@@ -32,6 +32,8 @@ proc ideal::convert {samples} {
         if {![string is double -strict $x]} {
             error "ideal::convert: sample [expr {$k + 1}] is not a number: '$x'"
         }
+        set u1_seen $u1
+        set u2_seen $u2
         set y [expr {$u1 + 2.0 * $u2}]
         if {$k == 0} {
             set v 1
@@ -47,8 +49,53 @@ proc ideal::convert {samples} {
         set u1 [expr {$u1 + $c1 * ($x - $vref * $v)}]
         incr k
     }
+    set levels [levels $count]
+    set estimate [expr {$vref * (2.0 * $code / $levels - 1.0) + ($u1 + $u2 / $c2) / ($c1 * $levels)}]
     return [dict create code $code bits $bits margins $margins \
-        min_margin [tcl::mathfunc::min {*}$margins]]
+        min_margin [tcl::mathfunc::min {*}$margins] \
+        u1_last $u1_seen u2_last $u2_seen estimate $estimate]
+}
+
+# ------------------------------------------------------------------------------
+# Residue-corrected estimate of one channel
+# ------------------------------------------------------------------------------
+# The code plus the final states gives the decimator's weighted mean of the
+# samples exactly: sum_k sum_j<=k (x_j - Vr v_j) = (u1[M] + u2[M] / c2) / c1.
+# The reset replaces the last integration, so u1[M] and u2[M] are formed here
+# from the states seen at the last decision, the last sample and its bit.
+proc ideal::fine_estimate {code m x_last v_last u1_last u2_last {c1 ""} {c2 ""}} {
+    variable vref
+    if {$c1 eq ""} {
+        set c1 $ideal::c1
+    }
+    if {$c2 eq ""} {
+        set c2 $ideal::c2
+    }
+    foreach name {code m x_last v_last u1_last u2_last c1 c2} {
+        set value [set $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "ideal::fine_estimate: $name is not a number: '$value'"
+        }
+    }
+    if {abs($v_last) != 1 || $c1 <= 0 || $c2 <= 0 || $m < 2} {
+        error "ideal::fine_estimate: bit $v_last, c1 $c1, c2 $c2 or M $m out of range"
+    }
+    set levels [levels $m]
+    set u1 [expr {$u1_last + $c1 * ($x_last - $vref * $v_last)}]
+    set u2 [expr {$u2_last + $c2 * $u1_last}]
+    return [expr {$vref * (2.0 * $code / $levels - 1.0) + ($u1 + $u2 / $c2) / ($c1 * $levels)}]
+}
+
+# Decimator's weighted mean of a channel's samples: sample j of M counts M - j + 1 times
+proc ideal::weighted_mean {samples} {
+    set count [llength $samples]
+    set sum 0.0
+    set weight $count
+    foreach x $samples {
+        set sum [expr {$sum + $weight * $x}]
+        incr weight -1
+    }
+    return [expr {$sum / [levels $count]}]
 }
 
 # Full-scale code count and the input that a code stands for

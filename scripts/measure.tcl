@@ -298,7 +298,33 @@ proc measure::from_run {folder signals level m emf {pairs {}}} {
         [read_records [file join $folder codes.txt] 3]]
     set result [judge $conversion $emf]
     dict set result common_modes [common_modes $wave $pairs [lindex [dict get $conversion instants] 0]]
+    dict set result samples [dict get $conversion samples]
+    dict set result bits [dict get $conversion bits]
+    set labels {}
+    foreach {label positive negative} $pairs {
+        lappend labels $label
+    }
+    if {"u1" in $labels && "u2" in $labels} {
+        dict set result states [states $wave $pairs [dict get $conversion instants]]
+    }
     return $result
+}
+
+# Differential u1 and u2 at each decision (p1e's fall), as the comparator sees them
+proc measure::states {wave pairs instants} {
+    set times [dict get $wave time]
+    set found {}
+    foreach t $instants {
+        set pair [dict create]
+        foreach {label positive negative} $pairs {
+            if {$label in {u1 u2}} {
+                dict set pair $label [expr {[value_at $times [dict get $wave $positive] $t] \
+                    - [value_at $times [dict get $wave $negative] $t]}]
+            }
+        }
+        lappend found [list [dict get $pair u1] [dict get $pair u2]]
+    }
+    return $found
 }
 
 # Mean of each pair of nets at time t

@@ -106,4 +106,53 @@ test ideal-garbled-code {a code that is not an integer fails} -body {
     ideal::worst_error {100 2x0} {100 200}
 } -returnCodes error -match glob -result {*not an integer*}
 
+# ------------------------------------------------------------------------------
+# Residue-corrected estimate
+# ------------------------------------------------------------------------------
+# The estimate is the decimator's weighted mean of the samples whatever the
+# code; a code one LSB off or a swapped u1 and u2 move it by far more than 1 uV.
+test ideal-estimate-identity {code plus final states give the weighted mean} -body {
+    set misses {}
+    foreach m {32 64} {
+        foreach channel [ideal::split [ideal::tone_samples [expr {0.795 * 0.8}] 153 $m]] {
+            set result [ideal::convert $channel]
+            set mean [ideal::weighted_mean $channel]
+            set direct [dict get $result estimate]
+            set fine [ideal::fine_estimate [dict get $result code] $m [lindex $channel end] \
+                [lindex [dict get $result bits] end] [dict get $result u1_last] [dict get $result u2_last]]
+            foreach value [list $direct $fine] {
+                if {abs($value - $mean) > 1e-9} {
+                    lappend misses "M $m: $value against $mean"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test ideal-estimate-sensitivity {a code one LSB off or swapped states move the estimate} -body {
+    set channel [lindex [ideal::split [ideal::tone_samples [expr {0.795 * 0.8}] 27 32]] 0]
+    set result [ideal::convert $channel]
+    set args [list 32 [lindex $channel end] [lindex [dict get $result bits] end]]
+    set good [ideal::fine_estimate [dict get $result code] {*}$args \
+        [dict get $result u1_last] [dict get $result u2_last]]
+    set shifted [ideal::fine_estimate [expr {[dict get $result code] + 1}] {*}$args \
+        [dict get $result u1_last] [dict get $result u2_last]]
+    set swapped [ideal::fine_estimate [dict get $result code] {*}$args \
+        [dict get $result u2_last] [dict get $result u1_last]]
+    list [expr {abs($shifted - $good) > 2.9e-3}] [expr {abs($swapped - $good) > 1e-5}]
+} -result {1 1}
+
+test ideal-weighted-mean {the first sample weighs M and the last one} -body {
+    ideal::weighted_mean {3.0 0.0 0.0}
+} -result 1.5
+
+test ideal-estimate-garbled {a state that is not a number fails} -body {
+    ideal::fine_estimate 264 32 0.1 1 0.01 nan
+} -returnCodes error -match glob -result {*u2_last is not a number*}
+
+test ideal-estimate-bit {a bit other than +-1 fails} -body {
+    ideal::fine_estimate 264 32 0.1 0 0.01 0.02
+} -returnCodes error -match glob -result {*out of range*}
+
 cleanupTests
