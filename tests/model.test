@@ -1,0 +1,207 @@
+# ==============================================================================
+# model.test -- real-number modulator model against the ideal loop
+# ==============================================================================
+package require tcltest 2
+namespace import -force tcltest::*
+source [file join $::project scripts model.tcl]
+source [file join $::project scripts ideal.tcl]
+source [file join $::project scripts noise.tcl]
+
+set cases [file join $::project tests cases]
+set runs [makeDirectory model_runs]
+set image [model::compile $runs]
+
+# The ideal case file with some values changed, or some names left out
+proc case_params {name {changes {}} {dropped {}}} {
+    global cases runs
+    set fd [open [file join $cases model_ideal.txt]]
+    set values [dict create]
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    close $fd
+    set values [dict merge $values $changes]
+    foreach key $dropped {
+        dict unset values $key
+    }
+    return [model::write_params [file join $runs $name.txt] $values]
+}
+
+proc run_model {params args} {
+    global image runs
+    return [model::run $image $runs $params {*}$args]
+}
+
+# Ideal codes of a run of held samples, one {i q} pair a conversion
+proc ideal_codes {samples m {offset_i 0.0} {offset_q 0.0}} {
+    set codes {}
+    for {set start 0} {$start < [llength $samples]} {incr start [expr {2 * $m}]} {
+        lassign [ideal::split [lrange $samples $start [expr {$start + 2 * $m - 1}]]] i q
+        set i [lmap x $i {expr {$x + $offset_i}}]
+        set q [lmap x $q {expr {$x + $offset_q}}]
+        lappend codes [list [dict get [ideal::convert $i] code] [dict get [ideal::convert $q] code]]
+    }
+    return $codes
+}
+
+proc test_tones {m} {
+    set samples {}
+    foreach degrees {27 153 297} {
+        lappend samples {*}[ideal::tone_samples [expr {0.795 * 0.8}] $degrees $m]
+    }
+    return $samples
+}
+
+proc rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+set ideal [file join $cases model_ideal.txt]
+
+# ------------------------------------------------------------------------------
+# Ideal parameters against the ideal loop
+# ------------------------------------------------------------------------------
+test model-tones-fast {held samples of the test tones give the ideal codes, fast mode} -body {
+    set samples [test_tones 32]
+    set codes [dict get [run_model $ideal -mode fast -conversions 3 -samples $samples -noise 0] codes]
+    list $codes [expr {$codes eq [ideal_codes $samples 32]}]
+} -result {{{450 359} {78 359} {359 78}} 1}
+
+test model-tones-slow {held samples of the test tones give the ideal codes, slow mode} -body {
+    set samples [test_tones 64]
+    set codes [dict get [run_model $ideal -mode slow -conversions 3 -samples $samples -noise 0] codes]
+    expr {$codes eq [ideal_codes $samples 64]}
+} -result 1
+
+# At 2 MHz exactly the swap pattern holds I and Q constant
+test model-tone-source {a 2 MHz tone gives the codes of its held samples} -body {
+    dict get [run_model $ideal -mode fast -conversions 2 \
+        -amp [expr {0.795 * 0.8}] -df 0 -phase 153 -noise 0] codes
+} -result {{78 359} {78 359}}
+
+test model-trace {the trace holds each clock's held sample, bit and states} -body {
+    set samples [test_tones 32]
+    set trace [dict get [run_model $ideal -mode fast -conversions 3 -samples $samples \
+        -noise 0 -trace 1] trace]
+    set bits [lmap row [lrange $trace 0 63] {lindex $row 4}]
+    lassign [ideal::split $bits] bits_i bits_q
+    lassign [ideal::split [lrange $samples 0 63]] samples_i samples_q
+    set worst 0.0
+    foreach row [lrange $trace 0 63] x [lrange $samples 0 63] {
+        set worst [expr {max($worst, abs([lindex $row 3] - $x))}]
+    }
+    list [lrange [lindex $trace 65] 0 2] [expr {$worst < 1e-12}] \
+        [expr {$bits_i eq [dict get [ideal::convert $samples_i] bits]}] \
+        [expr {$bits_q eq [dict get [ideal::convert $samples_q] bits]}]
+} -result {{1 1 q} 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Offsets
+# ------------------------------------------------------------------------------
+# 20 mV is 26 slow LSB: the code moves by offset N / (2 vref) within the
+# residue, and by exactly what the ideal loop gives for the shifted samples.
+test model-offset-i {an offset in I moves the I code alone} -body {
+    set samples [test_tones 64]
+    set clean [ideal_codes $samples 64]
+    set codes [dict get [run_model [case_params offset_i {offset_i 0.02}] -mode slow \
+        -conversions 3 -samples $samples -noise 0] codes]
+    set moves [lmap a $codes b $clean {expr {[lindex $a 0] - [lindex $b 0]}}]
+    list [expr {$codes eq [ideal_codes $samples 64 0.02]}] \
+        [lmap b $codes a $clean {expr {[lindex $b 1] - [lindex $a 1]}}] \
+        [expr {[tcl::mathfunc::min {*}$moves] >= 24 && [tcl::mathfunc::max {*}$moves] <= 28}]
+} -result {1 {0 0 0} 1}
+
+test model-offset-q {an offset in Q moves the Q code alone} -body {
+    set samples [test_tones 64]
+    set clean [ideal_codes $samples 64]
+    set codes [dict get [run_model [case_params offset_q {offset_q -0.02}] -mode slow \
+        -conversions 3 -samples $samples -noise 0] codes]
+    set moves [lmap a $codes b $clean {expr {[lindex $a 1] - [lindex $b 1]}}]
+    list [expr {$codes eq [ideal_codes $samples 64 0.0 -0.02]}] \
+        [lmap b $codes a $clean {expr {[lindex $b 0] - [lindex $a 0]}}] \
+        [expr {[tcl::mathfunc::min {*}$moves] >= -28 && [tcl::mathfunc::max {*}$moves] <= -24}]
+} -result {1 {0 0 0} 1}
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+# Planned per sample: kT/C of Cs (128.7 uV at 0.5 pF), of Cd through cd/cs
+# (182.0 uV at 0.25 pF, 91.0 uV at the input) and 50 uV of OTA noise, 165.4 uV
+# in all. Single-ended kT/C or Cd referred one to one would miss by 29 % or more.
+test model-noise-per-sample {zero input with noise on reads the planned rms per sample} -body {
+    set params [case_params noise {cs 0.5e-12 cd 0.25e-12 noise_ota 50e-6}]
+    set trace [dict get [run_model $params -mode fast -conversions 16 \
+        -samples [lrepeat 1024 0.0] -seed 7 -trace 1] trace]
+    set planned [expr {1e-6 * sqrt([noise::ktc 0.5e-12 27] ** 2
+        + ([noise::ktc 0.25e-12 27] * 0.5) ** 2 + 50.0 ** 2)}]
+    set ratio [expr {[rms [lmap row $trace {lindex $row 3}]] / $planned}]
+    list [format %.1f [expr {1e6 * $planned}]] [expr {abs($ratio - 1.0) <= 0.1}]
+} -result {165.4 1}
+
+test model-noise-off {+noise=0 leaves every sample exact} -body {
+    set params [case_params noise {cs 0.5e-12 cd 0.25e-12 noise_ota 50e-6 noise_low 50e-6}]
+    set trace [dict get [run_model $params -mode fast -conversions 2 \
+        -samples [lrepeat 128 0.0] -noise 0 -trace 1] trace]
+    lsort -unique [lmap row $trace {lindex $row 3}]
+} -result {0.000000000000e+00}
+
+# Capacitors of 1 F leave kT/C far below the nanovolt step, so only the
+# low-frequency term is drawn.
+test model-noise-low {noise_low is one draw a conversion, of the planned rms} -body {
+    set params [case_params low {cs 1.0 cd 1.0 noise_low 100e-6}]
+    set trace [dict get [run_model $params -mode fast -conversions 200 \
+        -samples [lrepeat 12800 0.0] -seed 3 -trace 1] trace]
+    set draws {}
+    set spread 0
+    for {set start 0} {$start < 12800} {incr start 64} {
+        set values [lsort -unique [lmap row [lrange $trace $start [expr {$start + 63}]] {lindex $row 3}]]
+        incr spread [expr {[llength $values] - 1}]
+        lappend draws [lindex $values 0]
+    }
+    list $spread [expr {abs([rms $draws] / 100e-6 - 1.0) <= 0.15}]
+} -result {0 1}
+
+# ------------------------------------------------------------------------------
+# Missing or garbled parameters
+# ------------------------------------------------------------------------------
+test model-missing-name {a parameter file without a2 fails} -body {
+    run_model [case_params missing {} {a2}] -mode fast -conversions 1 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*lacks a2*}
+
+test model-garbled-value {a value that is not a number fails} -body {
+    run_model [file join $cases model_garbled.txt] -mode fast -conversions 1 \
+        -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*line 14*is not a number*}
+
+test model-garbled-line {a line without '=' fails} -body {
+    set path [case_params no_equals]
+    set fd [open $path a]
+    puts $fd "share 0.01"
+    close $fd
+    run_model $path -mode fast -conversions 1 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*line 27 is not 'name = value'*}
+
+test model-unknown-name {a name that the model does not know fails} -body {
+    set path [case_params unknown]
+    set fd [open $path a]
+    puts $fd "offest_i = 0.001"
+    close $fd
+    run_model $path -mode fast -conversions 1 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*names no parameter of the model: offest_i*}
+
+test model-missing-file {a missing parameter file fails} -body {
+    run_model [file join $runs none.txt] -mode fast -conversions 1 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*missing parameter file*}
+
+test model-short-samples {held samples short of the conversions fail} -body {
+    run_model $ideal -mode fast -conversions 2 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*holds 64 samples*need 128*}
+
+removeDirectory model_runs
+cleanupTests
