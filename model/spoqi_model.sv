@@ -27,11 +27,11 @@ module spoqi_model (
     localparam int COUNT = 27;
 
     string names [COUNT] = '{
-        "vref",     "c1_i",     "c1_q",     "c2_i",      "c2_q",
-        "gain_i",   "gain_q",   "offset_i", "offset_q",  "reset_i",
-        "reset_q",  "a1",       "a2",       "tau1",      "tau2",
-        "slew1",    "slew2",    "phase1_s", "phase2_s",  "cs",
-        "cd",       "temp_c",   "noise_ota", "noise_low", "comp_offset",
+        "vref",      "c1_i",      "c1_q",        "c2_i",        "c2_q",
+        "gain_i",    "gain_q",    "offset_i",    "offset_q",    "reset_i",
+        "reset_q",   "a1",        "a2",          "tau1",        "tau2",
+        "slew1",     "slew2",     "phase1_s",    "phase2_s",    "cs",
+        "cd",        "temp_c",    "noise_ota",   "noise_low",   "comp_offset",
         "comp_weight", "share"
     };
     real values [COUNT];
@@ -61,7 +61,7 @@ module spoqi_model (
                 continue;
 
             at = -1;
-            for (int k = text.len() - 1; k >= 0; k--)
+            for (int k = 0; k < text.len() && at < 0; k++)
                 if (text[k] == "=")
                     at = k;
             if (at < 1 || $sscanf(text.substr(0, at - 1), "%s%s", name, extra) != 1)
@@ -77,7 +77,8 @@ module spoqi_model (
         end
         $fclose(fd);
 
-        // share is the one parameter that may be left out
+        // share is the one parameter that may be left out. Sign-off runs leave
+        // it out, and it is set only to study the I/Q charge sharing of int1.
         missing = "";
         for (int k = 0; k < COUNT; k++)
             if (!found[k] && names[k] != "share")
