@@ -102,6 +102,44 @@ test model-trace {the trace holds each clock's held sample, bit and states} -bod
 } -result {{1 1 q} 1 1 1}
 
 # ------------------------------------------------------------------------------
+# Settling and finite gain
+# ------------------------------------------------------------------------------
+# Zero input, so clock 0's phase 2 steps u1[I] from 0 toward -c1 vref = -0.16 V
+# and clock 1's phase 1 steps the output back to u1[Q] = 0. At 1 V/us and 10 ns
+# the output slews for all of phase 2 (-0.05 V), then slews 40 ns of phase 1 and
+# settles exponentially for 10 ns, leaving -0.01 V / e. Clock 1's phase 2 slews
+# Q to that minus 0.05 V, and clock 2 settles from there to -0.05 V without
+# slewing, since the step is under slew x tau. int2 then takes a quarter of
+# that observed output, not of the state.
+test model-settling {slew and incomplete settling follow the settling function} -body {
+    set trace [dict get [run_model [case_params slow_ota {tau1 10e-9 slew1 1e6 \
+        phase1_s 50e-9 phase2_s 50e-9}] -mode fast -conversions 1 \
+        -samples [lrepeat 64 0.0] -noise 0 -trace 1] trace]
+    set seen [expr {-0.01 / exp(1)}]
+    list [format %.6f [lindex $trace 1 5]] [format %.6f $seen] \
+        [format %.7f [lindex $trace 2 5]] [format %.7f [expr {-0.05 + $seen * exp(-5)}]] \
+        [format %.8f [lindex $trace 4 6]] [format %.8f [expr {0.25 * (-0.05 + $seen * exp(-5))}]]
+} -result {-0.003679 -0.003679 -0.0500248 -0.0500248 -0.01250620 -0.01250620}
+
+# With a1 = a2 = 100 a clean transfer keeps 1 / (1 + (1 + cs + cd) / a1) of the
+# charge: -0.16 / 1.014 in int1, then 0.25 u1 / 1.0125 in int2.
+test model-finite-gain {finite OTA gain follows the charge transfer equations} -body {
+    set trace [dict get [run_model [case_params low_gain {a1 100 a2 100}] -mode fast \
+        -conversions 1 -samples [lrepeat 64 0.0] -noise 0 -trace 1] trace]
+    list [format %.6f [lindex $trace 2 5]] [format %.6f [expr {-0.16 / 1.014}]] \
+        [format %.6f [lindex $trace 4 6]] [format %.6f [expr {0.25 * -0.16 / 1.014 / 1.0125}]]
+} -result {-0.157791 -0.157791 -0.038961 -0.038961}
+
+# With share = 0.1 and zero input, clock 1 starts with u1 at -0.16 V (I) and
+# 0 (Q) and moves each by 0.016 V toward the other. Clock 2 starts with -0.144 V
+# and -0.176 V and moves I by 0.0032 V.
+test model-share {charge sharing moves both int1 pairs toward each other} -body {
+    set trace [dict get [run_model [case_params share {share 0.1}] -mode fast \
+        -conversions 1 -samples [lrepeat 64 0.0] -noise 0 -trace 1] trace]
+    list [format %.6f [lindex $trace 1 5]] [format %.6f [lindex $trace 2 5]]
+} -result {-0.016000 -0.147200}
+
+# ------------------------------------------------------------------------------
 # Offsets
 # ------------------------------------------------------------------------------
 # 20 mV is 26 slow LSB: the code moves by offset N / (2 vref) within the
