@@ -105,7 +105,7 @@ module spoqi_model (
     // Input-referred kT/C rms of the Cs and Cd pairs
     real ktc_cs, ktc_cd;
 
-    // Offsets, reset levels, noise, temperature and share may be zero or less
+    // Parameters that must be positive
     function automatic bit is_scale(input string name);
         return name != "offset_i" && name != "offset_q" && name != "reset_i"
             && name != "reset_q" && name != "noise_ota" && name != "noise_low"
@@ -161,7 +161,7 @@ module spoqi_model (
     // -------------------------------------------------------------------------
     // State
     // -------------------------------------------------------------------------
-    // u1 and u2 hold the state of each CI pair; out1 and out2 are the OTA
+    // u1 and u2 hold the state of each CI pair. out1 and out2 are the OTA
     // outputs left at the end of the last phase 2.
     real u1 [2], u2 [2];
     real out1, out2;

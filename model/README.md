@@ -19,7 +19,7 @@ the states held by channel c's CI pairs.
 |---|---|
 | Clock start | at a change of channel, int1's pairs exchange `share` of their state difference (both move toward each other) |
 | Phase 1 | each output settles from the state left by the last phase 2 toward u[c], which is not changed |
-| Phase 1 | x = (swap ? -vin : vin) plus the noise of section 3; Cs2 samples int1's output u1_obs |
+| Phase 1 | Cs samples x = (swap ? -vin : vin) plus the noise of section 3, and Cs2 samples int1's output u1_obs |
 | End of phase 1 | v = +1 if first, else sign(u1_obs + comp_weight u2_obs + comp_offset) |
 | Phase 2, rst | u1[c] = reset_c, u2[c] = 0 |
 | Phase 2 | u1[c] settles from u1_obs to (u1[c] (1 + 1/a1) + c1_c (gain_c (x + offset_c) - vref v)) / (1 + (1 + gain_c c1_c + c1_c)/a1) |
