@@ -6,7 +6,7 @@ SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 LAYOUT  := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold clean
+.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold model-share clean
 
 all: netlist cosim layout merged
 
@@ -77,6 +77,9 @@ crossed: all
 
 hold: all
 	signoff sim signoff/outside/hold.toml int1_hold --corner tt
+
+model-share: all
+	signoff sim signoff/outside/share.toml model_share --corner tt
 
 clean:
 	rm -rf build

@@ -3,6 +3,9 @@
 # ==============================================================================
 set root [file normalize [pwd]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts agreement.tcl]
+source [file join $root scripts model.tcl]
+source [file join $root scripts model_params.tcl]
 
 proc fail {message} {
     puts stderr "tones: $message"
@@ -178,6 +181,14 @@ foreach degrees $tones {
 }
 
 # ------------------------------------------------------------------------------
+# Model parameters from this corner's block runs, beside the transients
+# ------------------------------------------------------------------------------
+set params_folder [file join $dir params]
+if {[catch {model_params::run $params_folder} message]} {
+    fail "model parameters: $message"
+}
+
+# ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
 set results {}
@@ -195,3 +206,40 @@ foreach {degrees run pipe} $runs {
     lappend results $result
 }
 puts [measure::figures $results]
+
+# ------------------------------------------------------------------------------
+# Model fed the held samples
+# ------------------------------------------------------------------------------
+# The transient has no device noise, so neither has the model here. Each
+# channel's fine estimate is its code corrected by the residue left in the
+# integrators, read the same way from the transistors and the model.
+if {[catch {
+    set params [agreement::read_params [file join $params_folder params.txt]]
+    set ratios [agreement::ratios $params]
+    set image [model::compile [file join $dir model]]
+    set code_error 0
+    set model_fine 0.0
+    set ideal_fine 0.0
+    foreach degrees $tones result $results index {0 1 2} {
+        set samples [dict get $result samples]
+        set run [model::run $image [file join $dir model tone$index] [file join $params_folder params.txt] \
+            -mode fast -conversions 1 -samples $samples -noise 0 -trace 1]
+        set model_codes [lindex [dict get $run codes] 0]
+        set codes [dict get $result codes]
+        set code_error [expr {max($code_error, [ideal::worst_error $model_codes $codes])}]
+
+        set circuit [agreement::estimates $codes [agreement::transistor_clocks $result] $m $ratios]
+        set model [agreement::estimates $model_codes \
+            [agreement::model_clocks [dict get $run trace] 0] $m $ratios]
+        set ideal [agreement::ideal_estimates $samples]
+        set model_fine [expr {max($model_fine, [agreement::worst_mv $model $circuit])}]
+        set ideal_fine [expr {max($ideal_fine, [agreement::worst_mv $ideal $circuit])}]
+        puts [format "tone %5.1f deg: model codes %s; fine estimates I, Q in mV: circuit %.3f %.3f, model %.3f %.3f, ideal %.3f %.3f" \
+            $degrees $model_codes {*}[lmap x [concat $circuit $model $ideal] {expr {1e3 * $x}}]]
+    }
+} message]} {
+    fail "model agreement: $message"
+}
+puts "model_error_lsb = $code_error"
+puts [format "model_fine_error_mv = %.4f" $model_fine]
+puts [format "ideal_fine_error_mv = %.4f" $ideal_fine]
