@@ -123,6 +123,19 @@ test model-params-settling-fall {a falling step gives the same magnitudes} -body
         [format %.3f [dict get $fit step]]
 } -result {1 1 -0.800}
 
+# A 0.6 V step that rings with a 4 ns period inside a 3 ns envelope
+test model-params-settling-ringing {tau of a ringing step comes from its peaks} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1200} {incr k} {
+        set t [expr {$k * 0.05e-9}]
+        lappend times $t
+        lappend values [expr {0.3 - 0.6 * exp(-$t / 3e-9) * cos(2 * acos(-1) * $t / 4e-9)}]
+    }
+    set fit [model_params::settling $times $values 0.0 60e-9]
+    near [dict get $fit tau] 3e-9 0.01
+} -result 1
+
 test model-params-settling-flat {a step too small to fit fails} -body {
     model_params::settling {0 1e-9 2e-9} {0.1 0.11 0.12} 0.0 2e-9
 } -returnCodes error -match glob -result {*too small to fit}
