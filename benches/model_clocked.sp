@@ -6,9 +6,9 @@ model_clocked -- clocked front end and both integrators for the model
 * +-0.2 V), so the first clocks are full swap steps. A full-scale input with
 * the bit equal to the polarity holds int1 there while int2 keeps growing.
 * Clocks 2 to 5 then reset each pair twice, because one reset leaves a part of
-* the state that it clears (-3.1 mV after +0.4 V at tt). Clocks 6 to 13 repeat
-* the mismatch bench's clocks 2 to 9, and clocks 14 and 15 only read the
-* final states.
+* the state that it clears (-3.1 mV after +0.4 V in a scratch run of this deck
+* at tt with a single reset). Clocks 6 to 13 repeat the mismatch bench's
+* clocks 2 to 9, and clocks 14 and 15 only read the final states.
 *
 *   clock     -1   0   1   2   3   4   5   6   7   8   9  10  11  12  13
 *   channel    Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q

@@ -41,15 +41,17 @@ let trip = vector(3)
 let vhalf = @vdd[dc] / 2
 
 * ------------------------------------------------------------------------------
-* Bisection over +-30 mV around the nominal trip point
+* Bisection over 60 mV around the nominal trip point
 * ------------------------------------------------------------------------------
 * Results pass through shell variables, because destroy all also removes the
-* vectors that let made while a transient plot was current.
+* vectors that let made while a transient plot was current. The window is
+* centred 1 mV off the nominal trip point, so that no trial lands on an exact
+* tie, which the symmetric latch leaves unresolved at ss_cold.
 let k = 0
 while k < 3
   let u2 = u2set[k]
-  let low = -2 * u2 - 0.03
-  let high = -2 * u2 + 0.03
+  let low = -2 * u2 - 0.031
+  let high = -2 * u2 + 0.029
   let side = 0.9 + u2 / 2
   alter v2p = $&side
   let side = 0.9 - u2 / 2
@@ -73,7 +75,7 @@ while k < 3
   set q_high = $&q_high
   destroy all
   if ($q_low > vhalf) | ($q_high < vhalf)
-    echo "Error: no trip point within 30 mV of $&u2 times -2 V"
+    echo "Error: no trip point from $&low to $&high V at u2 = $&u2 V"
   end
 
   let step = 0

@@ -287,66 +287,11 @@ proc model_params::last_exit {times values start stop final band} {
     return $found
 }
 
-# Decay constant of |error| between two bands. A step that rings is fitted on
-# its peaks, because the last exit from a band moves by up to half a ringing
-# period from one step to the next. A step without peaks there is timed from
-# its last exits of the two bands.
-proc model_params::decay {times values start stop final high low} {
-    set peaks {}
-    set t0 ""
-    foreach t $times v $values {
-        if {$t < $start} {
-            continue
-        }
-        if {$t > $stop} {
-            break
-        }
-        set e [expr {abs($v - $final)}]
-        if {$t0 ne "" && [info exists e1] && $e0 > $e1 && $e0 >= $e && $e0 <= $high && $e0 >= $low} {
-            lappend peaks [list $t0 [expr {log($e0)}]]
-        }
-        if {$t0 ne ""} {
-            set e1 $e0
-        }
-        set t0 $t
-        set e0 $e
-    }
-    if {[llength $peaks] >= 3} {
-        set n [llength $peaks]
-        set st 0.0
-        set sy 0.0
-        foreach peak $peaks {
-            lassign $peak t y
-            set st [expr {$st + $t}]
-            set sy [expr {$sy + $y}]
-        }
-        set mt [expr {$st / $n}]
-        set my [expr {$sy / $n}]
-        set stt 0.0
-        set sty 0.0
-        foreach peak $peaks {
-            lassign $peak t y
-            set stt [expr {$stt + ($t - $mt) ** 2}]
-            set sty [expr {$sty + ($t - $mt) * ($y - $my)}]
-        }
-        set slope [expr {$sty / $stt}]
-        if {$slope >= 0.0} {
-            error "the ringing between [format %.3g $low] and [format %.3g $high] V does not decay"
-        }
-        return [expr {-1.0 / $slope}]
-    }
-    set wide [last_exit $times $values $start $stop $final $high]
-    set narrow [last_exit $times $values $start $stop $final $low]
-    if {$narrow <= $wide} {
-        error "the low band is reached before the high band"
-    }
-    return [expr {($narrow - $wide) / log($high / $low)}]
-}
-
 # One swap step of phase 1. The select swaps the pair in the gap, and its
 # switches alone move the output part of the way before p1 rises, so both fits
 # start at p1's rise. Slew is the steepest mean slope over any 1 ns, tau the
-# decay of the error between 2 % and 0.2 % of the step.
+# slope of ln|error| between 2 % and 0.2 % of the step, each band taken at its
+# last exit so that ringing counts by its envelope.
 proc model_params::settling {times values start stop} {
     set initial [measure::value_at $times $values $start]
     set final [measure::value_at $times $values $stop]
@@ -371,8 +316,12 @@ proc model_params::settling {times values start stop} {
         error "the step does not move"
     }
 
-    set tau [decay $times $values $start $stop $final \
-        [expr {0.02 * abs($step)}] [expr {0.002 * abs($step)}]]
+    set wide [last_exit $times $values $start $stop $final [expr {0.02 * abs($step)}]]
+    set narrow [last_exit $times $values $start $stop $final [expr {0.002 * abs($step)}]]
+    if {$narrow <= $wide} {
+        error "the 0.2 % band is reached before the 2 % band"
+    }
+    set tau [expr {($narrow - $wide) / log(10.0)}]
     return [dict create step $step slew $slew tau $tau initial $initial final $final]
 }
 

@@ -123,8 +123,10 @@ test model-params-settling-fall {a falling step gives the same magnitudes} -body
         [format %.3f [dict get $fit step]]
 } -result {1 1 -0.800}
 
-# A 0.6 V step that rings with a 4 ns period inside a 3 ns envelope
-test model-params-settling-ringing {tau of a ringing step comes from its peaks} -body {
+# A 0.6 V step that rings with a 4 ns period inside a 3 ns envelope. The last
+# exits fall on peaks, so the figure is off by up to half a period over the
+# 2.3 tau between the bands.
+test model-params-settling-ringing {tau of a ringing step comes from its envelope} -body {
     set times {}
     set values {}
     for {set k 0} {$k <= 1200} {incr k} {
@@ -133,7 +135,7 @@ test model-params-settling-ringing {tau of a ringing step comes from its peaks} 
         lappend values [expr {0.3 - 0.6 * exp(-$t / 3e-9) * cos(2 * acos(-1) * $t / 4e-9)}]
     }
     set fit [model_params::settling $times $values 0.0 60e-9]
-    near [dict get $fit tau] 3e-9 0.01
+    near [dict get $fit tau] 3e-9 0.3
 } -result 1
 
 test model-params-settling-flat {a step too small to fit fails} -body {
