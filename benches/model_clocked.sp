@@ -3,8 +3,9 @@ model_clocked -- clocked front end and both integrators for the model
 * model_clocked.sp -- swap steps and charge per clock
 * ==============================================================================
 * Both CI pairs of each integrator start charged (int1 at +-0.4 V, int2 at
-* +-0.2 V), so the first clocks are full swap steps. A full-scale input with
-* the bit equal to the polarity holds int1 there while int2 keeps growing.
+* -+0.3 V), so the first clocks are full swap steps. A full-scale input with
+* the bit equal to the polarity holds int1 there, and int2 integrates back
+* towards zero, which keeps it inside its range at ff_cold.
 * Clocks 2 to 5 then reset each pair twice, because one reset leaves a part of
 * the state that it clears (-3.1 mV after +0.4 V in a scratch run of this deck
 * at tt with a single reset). Clocks 6 to 13 repeat the mismatch bench's
@@ -88,7 +89,7 @@ Bsettle2 xint2.cmc 0   i='v(settle) * (v(xint2.cmc) - v(xint2.cmref) - (v(u2p) +
 .ic v(xint1.sip)=0.55 v(xint1.sin)=0.55 v(xint1.sqp)=0.55 v(xint1.sqn)=0.55
 +   v(xint1.oip)=1.1  v(xint1.oin)=0.7  v(xint1.oqp)=0.7  v(xint1.oqn)=1.1
 +   v(xint2.sip)=0.55 v(xint2.sin)=0.55 v(xint2.sqp)=0.55 v(xint2.sqn)=0.55
-+   v(xint2.oip)=1.0  v(xint2.oin)=0.8  v(xint2.oqp)=0.8  v(xint2.oqn)=1.0
++   v(xint2.oip)=0.75 v(xint2.oin)=1.05 v(xint2.oqp)=1.05 v(xint2.oqn)=0.75
 
 * The clkgen registers start as clock -1 needs them, so no pair is reset or
 * selected wrongly before their first load at p2's fall.

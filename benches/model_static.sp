@@ -114,8 +114,8 @@ let gain1 = (v(outp) - v(outn)) / (v(sump) - v(sumn))
 let gain2 = (v(u2p) - v(u2n)) / (v(xint2.sump) - v(xint2.sumn))
 let a1 = mag(gain1)
 let a2 = mag(gain2)
-let a1_phase = 180 / pi * cph(gain1)
-let a2_phase = 180 / pi * cph(gain2)
+let a1_phase = 180 / pi * ph(gain1)
+let a2_phase = 180 / pi * ph(gain2)
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a1_phase_deg = $&a1_phase"
