@@ -515,7 +515,6 @@ proc model_params::cpu_seconds {folder} {
 # ------------------------------------------------------------------------------
 proc model_params::run {folder} {
     global env
-    variable names
     variable unit_figures
     variable reference
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -528,7 +527,7 @@ proc model_params::run {folder} {
     set vdd [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set cells [read_netlist $env(SIGNOFF_NETLIST)]
 
-    # The clocked run is the long one; the other two share the second slot
+    # The clocked run is the long one, and the other two take turns beside it
     set clocked [file join $folder clocked]
     set pipe [start_deck model_clocked $clocked]
     set static [file join $folder static]
@@ -537,6 +536,7 @@ proc model_params::run {folder} {
         set static_figures [finish_deck model_static $static [start_deck model_static $static]]
         set comp_figures [finish_deck model_comp $comp [start_deck model_comp $comp]]
     } message]} {
+        catch {exec kill {*}[pid $pipe]}
         catch {close $pipe}
         error $message
     }
@@ -589,12 +589,13 @@ proc model_params::run {folder} {
 
 proc model_params::write_params {path result} {
     variable names
-    set fd [open $path w]
     foreach name $names {
         if {![dict exists $result $name]} {
-            close $fd
             error "no value for $name"
         }
+    }
+    set fd [open $path w]
+    foreach name $names {
         puts $fd [format "%-12s = %.9g" $name [dict get $result $name]]
     }
     close $fd
