@@ -99,27 +99,35 @@ Xmim2  mim2    0       sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 .control
 set num_threads=1
 
-* c1 from the DAC, whose plates swing 2 V differential for 1 V on each reference
-ac lin 1 10k 10k
-let c1 = mag(v(ci)) / 2
-echo "transfer_c1 = $&c1"
-let mim_11p03_f = mag(i(vmim1)) / (2 * pi * 10k)
-let mim_10p8_f = mag(i(vmim2)) / (2 * pi * 10k)
-echo "mim_11p03_f = $&mim_11p03_f"
-echo "mim_10p8_f = $&mim_10p8_f"
+* One AC run for both sets of figures, because each analysis repeats the
+* operating point, which takes source stepping at ff_cold. Points 0 and 3 are
+* 10 Hz and 10 kHz.
+ac dec 1 10 10k
 
 * OTA gains well below their first pole, from the voltages at their own pins
-ac lin 1 10 10
 let gain1 = (v(outp) - v(outn)) / (v(sump) - v(sumn))
 let gain2 = (v(u2p) - v(u2n)) / (v(xint2.sump) - v(xint2.sumn))
-let a1 = mag(gain1)
-let a2 = mag(gain2)
-let a1_phase = 180 / pi * ph(gain1)
-let a2_phase = 180 / pi * ph(gain2)
+let low1 = gain1[0]
+let low2 = gain2[0]
+let a1 = mag(low1)
+let a2 = mag(low2)
+let a1_phase = 180 / pi * ph(low1)
+let a2_phase = 180 / pi * ph(low2)
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a1_phase_deg = $&a1_phase"
 echo "a2_phase_deg = $&a2_phase"
+
+* c1 from the DAC, whose plates swing 2 V differential for 1 V on each reference
+let transfer = mag(v(ci)) / 2
+let c1 = transfer[3]
+echo "transfer_c1 = $&c1"
+let unit1 = mag(i(vmim1)) / (2 * pi * frequency)
+let unit2 = mag(i(vmim2)) / (2 * pi * frequency)
+let mim_11p03_f = unit1[3]
+let mim_10p8_f = unit2[3]
+echo "mim_11p03_f = $&mim_11p03_f"
+echo "mim_10p8_f = $&mim_10p8_f"
 
 noise v(ci) Vrefp dec 20 61 62.5k
 let low_uv = onoise_total * 1e6
