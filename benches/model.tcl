@@ -22,8 +22,10 @@ if {[catch {model_params::run $env(SIGNOFF_DIR)} result]} {
 
 puts "model: parameters in [file join $env(SIGNOFF_DIR) params.txt]"
 puts "model: a1 from int1's [dict get $result a1_netlist] netlist, a2 from int2's\
-    [dict get $result a2_netlist]; an extraction of capacitance only keeps the\
-    schematic's operating point"
+    [dict get $result a2_netlist] netlist"
+if {[dict get $result a1_netlist] eq "extracted"} {
+    puts "model: int1's extraction holds capacitance only, so its operating point is the schematic's"
+}
 puts "model: noise from .noise of static phase 2, an estimate, not a transient"
 foreach {key fit} [dict get $result steps] {
     puts [format "model: %-9s step %+.4f V, slew %.4g V/us, tau %.4g ns" $key \
