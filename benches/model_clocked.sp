@@ -96,6 +96,7 @@ Bsettle2 xint2.cmc 0   i='v(settle) * (v(xint2.cmc) - v(xint2.cmref) - (v(u2p) +
 .ic v(xclkgen.sel_q)=0 v(xclkgen.swap_q)=0 v(xclkgen.rst_q)=0 v(xclkgen.first_q)=0
 
 .save v(p1) v(p1e) v(p2) v(outp) v(outn) v(u2p) v(u2n)
++ v(xsh.sample_p) v(xsh.sample_n) v(xsh.top_p) v(xsh.top_n)
 
 * KLU takes less CPU than the default solver on this matrix
 .options klu
@@ -107,6 +108,7 @@ set wr_vecnames
 option numdgt=9
 tran 0.2n 2080n 0 0.5n
 wrdata model_wave.txt v(p1) v(p1e) v(p2) v(outp) v(outn) v(u2p) v(u2n)
++ v(xsh.sample_p) v(xsh.sample_n) v(xsh.top_p) v(xsh.top_n)
 let rows = length(time)
 echo "wave_rows = $&rows"
 shell tclsh $ROOT/scripts/cpu_time.tcl

@@ -138,10 +138,12 @@ if {[catch {
             continue
         }
         lappend delays [expr {fmod($t - $clock_fall, 125e-9)}]
-        set held_at [measure::first_after $p1_falls $t [expr {$t + 20e-9}]]
+        if {[measure::first_after $p1_falls $t [expr {$t + 20e-9}]] eq ""} {
+            error "no p1 edge after p1e at [format %.1f [expr {1e9 * $t}]] ns"
+        }
         set held 0.0
         foreach plate [lrange $saved 2 end] sign {1 -1 -1 1} {
-            set held [expr {$held + $sign * [measure::value_at $times [dict get $wave $plate] $held_at]}]
+            set held [expr {$held + $sign * [measure::value_at $times [dict get $wave $plate] $t]}]
         }
         set slope [expr {$omega / 2.0 * $amplitude * cos($omega / 2.0 * $t + $probe_phase * acos(-1) / 180.0)}]
         if {abs($slope) > 0.5 * $omega / 2.0 * $amplitude} {

@@ -133,9 +133,11 @@ proc measure::first_after {times after before} {
 # ------------------------------------------------------------------------------
 # One conversion: held samples, bits and codes
 # ------------------------------------------------------------------------------
-# The sample of clock n is the differential voltage across both Cs, read when
-# p1 falls after p1e has opened, so it is the charge that the circuit took.
-# Times in the waveform are seconds and in the sequencer records nanoseconds.
+# The sample of clock n is the differential voltage across both Cs when p1e
+# falls. The top plates then float and hold the charge that phase 2 transfers.
+# Read at p1's fall instead, the sample would carry the input's slope through
+# the top plates' parasitic capacitance (design notes, 6.2). Times in the
+# waveform are seconds and in the sequencer records nanoseconds.
 proc measure::conversion {wave plates level m clocks bits codes} {
     lassign $plates sp sn tp tn
     set times [dict get $wave time]
@@ -173,13 +175,12 @@ proc measure::conversion {wave plates level m clocks bits codes} {
         if {$opened eq ""} {
             error "measure: no p1e edge near clock $n at [format %.1f $t] ns"
         }
-        set held [first_after $p1_falls $opened [expr {$opened + 20e-9}]]
-        if {$held eq ""} {
+        if {[first_after $p1_falls $opened [expr {$opened + 20e-9}]] eq ""} {
             error "measure: no p1 edge after p1e in clock $n"
         }
         set value 0.0
         foreach {plate sign} [list $sp 1 $tp -1 $sn -1 $tn 1] {
-            set value [expr {$value + $sign * [value_at $times [dict get $wave $plate] $held]}]
+            set value [expr {$value + $sign * [value_at $times [dict get $wave $plate] $opened]}]
         }
         lappend samples $value
         lappend instants $opened

@@ -386,6 +386,21 @@ proc model_params::polarity {clock} {
 }
 
 # Rows for mismatch::fit_channel, each u1 read 0.5 ns before p1e falls
+# Differential voltage held across both Cs when p1 falls after p1e, the
+# charge that phase 2 transfers
+proc model_params::held_sample {wave times opened} {
+    set falls [measure::crossings $times [dict get $wave v(p1)] [expr {0.5 * [tcl::mathfunc::max {*}[dict get $wave v(p1)]]}] fall]
+    set held [measure::first_after $falls $opened [expr {$opened + 20e-9}]]
+    if {$held eq ""} {
+        error "no p1 fall after p1e at [format %.1f [expr {1e9 * $opened}]] ns"
+    }
+    set value 0.0
+    foreach {plate sign} {v(xsh.sample_p) 1 v(xsh.top_p) -1 v(xsh.sample_n) -1 v(xsh.top_n) 1} {
+        set value [expr {$value + $sign * [measure::value_at $times [dict get $wave $plate] $held]}]
+    }
+    return $value
+}
+
 proc model_params::fit_rows {wave windows} {
     variable fit_clocks
     variable fit_bits
@@ -398,6 +413,8 @@ proc model_params::fit_rows {wave windows} {
         set read [expr {[lindex [dict get $windows $clock] 1] - 0.5e-9}]
         set u1 [expr {[measure::value_at $times [dict get $wave v(outp)] $read]
             - [measure::value_at $times [dict get $wave v(outn)] $read]}]
+        set held [held_sample $wave $times [lindex [dict get $windows $clock] 1]]
+        puts stderr "held $clock [polarity $clock] $held"
         lappend rows [list $clock [expr {$clock % 2}] [polarity $clock] \
             [dict get $fit_bits $clock] $u1]
     }
@@ -426,7 +443,8 @@ proc model_params::channel_terms {rows} {
 
 proc model_params::clocked_terms {path vdd} {
     variable step_clocks
-    set names {v(p1) v(p1e) v(p2) v(outp) v(outn) v(u2p) v(u2n)}
+    set names {v(p1) v(p1e) v(p2) v(outp) v(outn) v(u2p) v(u2n)
+        v(xsh.sample_p) v(xsh.sample_n) v(xsh.top_p) v(xsh.top_n)}
     set wave [measure::read_table $path $names]
     set times [dict get $wave time]
     set level [expr {$vdd / 2.0}]
