@@ -449,6 +449,39 @@ The same deck took 111 s beside another run and 146 s alone, so CPU seconds
 read here move by a quarter from run to run. The headroom bench keeps the
 pull, because it solves only two operating points, and both converge.
 
+1.13 Sign-off run over its budget with the model
+------------------------------------------------
+
+The model bench, the tones bench's own parameter runs and the model fault's
+rerun at four corners add three decks a corner each (about 2 CPU minutes at
+tt), while the clean-clone CI run at 9699ea7 already took 189.2 CPU minutes.
+Three cuts of today's benches were measured on one deck at tt, each against
+the unchanged deck run beside it, and none kept its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Change
+     - CPU
+     - Figures
+   * - tones, `chgtol=1e-13` in place of 1e-14
+     - 10.8 against 16.1 CPU minutes (tt)
+     - Same codes at tt and ff_cold, but at ff_cold the held samples moved so
+       far that the sample error read 14.21 mV against the 4 mV row and the
+       smallest ideal margin 1.3 mV. Not taken.
+   * - int1_loop without `noopiter`
+     - 243 against 150 CPU s
+     - Same figures. Not taken: the plain Newton start fails in most
+       operating points and costs more than gmin stepping.
+   * - mismatch, 1 ns step limit in place of 0.25 ns
+     - 20.7 against 33.9 CPU s
+     - offset_q 0.308 against 0.431 mV and the I/Q offset difference 0.305
+       against 0.461 mV. Not taken.
+
+The sign-off run therefore keeps every bench as it was, and its CPU minutes
+are those that CI prints.
+
 2 Integrators
 =============
 

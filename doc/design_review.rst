@@ -16,6 +16,13 @@ in turn, by one clean-clone CI run, a reading of the int1, OTA and sampler
 netlists and of the settling and loop benches, and the int1 settling waveform at
 ss_hot. That review added cases R4 to R10.
 
+The drawn and extracted first integrator was reviewed from the clean-clone CI
+run at 9699ea7, which added cases R11 to R14. The plan for the real-number
+model, the logic's benches and the datasheet was then read against those
+findings and the project as it stood, with figures worked by hand, which added
+cases R15 to R19. R15 concerns the logic bench, which is not built yet, and
+stands in the pending list with it.
+
 2 Findings
 ==========
 
@@ -243,3 +250,72 @@ list of the sign-off configuration.
        At ff_cold u2's common mode at the first sample now reads 0.798 V
        (0 V before) on the extracted int1 (sim); it still rises to 0.822 V
        during the conversion while int2's summing nodes settle.
+   * - R11
+     - The sign-off run took 189.2 CPU minutes at 9699ea7, and the model bench,
+       the tones bench's own parameter runs and the model fault's rerun add
+       about 40 more.
+     - serious
+     - The model's block runs are three decks a corner (about 2 CPU minutes at
+       tt). Cuts of today's benches were measured one deck at tt (design
+       notes, 1.13); none kept its figures, so none was taken.
+     - CI prints the CPU minutes of each bench and of each configuration, and
+       their sum against the budget of 200. XXXCPU
+   * - R12
+     - The SNDR row counts the DC bin, and the model had no offset of the
+       integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
+       as the whole quantization noise.
+     - moderate
+     - The model takes each channel's input-referred offset per clock and the
+       state that its reset leaves from a clocked run of sh, dac and int1 with
+       forced bits at each corner.
+     - model bench at four corners (param_offset_i, param_offset_q,
+       param_reset_i, param_reset_q); spectrum test of a -3 dBFS tone with
+       0.43 mV on one channel (62.39 dB). XXXOFFSET
+   * - R13
+     - The int1 hold drift (design review L2) stays missed at 4.56 mV against
+       0.077 mV, and its effect on the product's figures was not measured.
+     - moderate
+     - The model carries a charge-sharing term between the two pairs, zero in
+       sign-off. `make model-share` runs the specification's record at tt
+       with and without the fraction that the hold bench reads.
+     - make model-share, recorded in the design notes (6.3). XXXSHARE
+   * - R14
+     - In int1_settle at ss_hot the swap step rings in common mode by about
+       100 mV for three cycles, while settling is met.
+     - minor
+     - No change. The datasheet's settling plot shows both common modes.
+     - The datasheet is not written yet and stands in the pending list.
+   * - R16
+     - int1 runs from its extracted netlist, so a model fault patched into
+       int1's schematic changes nothing that runs.
+     - serious
+     - The model fault enters one of dac's two n-side Cd units alone, in a
+       block simulated from its schematic. By hand, 0.67 of the summing-node
+       common-mode error (9 mV at tt) becomes an offset of about 6 mV in each
+       channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
+     - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
+       4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
+       XXXFAULT
+   * - R17
+     - On the plan's own figures the sign-off run would take about 230 CPU
+       minutes.
+     - serious
+     - As R11.
+     - As R11.
+   * - R18
+     - The circuit's codes lie within 1 LSB of the ideal, so model_agreement
+       passes for a model that ignores its parameters.
+     - serious
+     - Own row model_fine_agreement in the tones bench: each channel's code
+       corrected by the residue left in the integrators, model against
+       transistors, at most 0.5 mV. The ideal reference's figure is printed
+       beside it.
+     - tones at four corners (model_fine_error_mv, ideal_fine_error_mv).
+       XXXFINE
+   * - R19
+     - $dist_normal works in integers, so a kT/C deviation written in volts
+       rounds to zero.
+     - moderate
+     - The model draws in integer nanovolts and scales.
+     - Model test of a noise-only run: the per-sample rms of kT/C on Cs and
+       Cd and 50 uV of OTA noise (165.4 uV planned) reads within 10 %.
