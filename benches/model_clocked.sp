@@ -9,13 +9,15 @@ model_clocked -- clocked front end and both integrators for the model
 * Clocks 2 to 5 then reset each pair twice, because one reset leaves a part of
 * the state that it clears (-3.1 mV after +0.4 V in a scratch run of this deck
 * at tt with a single reset). Clocks 6 to 13 repeat the mismatch bench's
-* clocks 2 to 9, and clocks 14 and 15 only read the final states.
+* clocks 2 to 9. There the other channel's steps follow the own bits, which
+* hides the coupling between int1's pairs, so clocks 14 to 18 take bits that
+* break that pattern. Clock 19 only reads the states.
 *
-*   clock     -1   0   1   2   3   4   5   6   7   8   9  10  11  12  13
-*   channel    Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q
-*   polarity   +   +   -   -   +   +   -   -   +   +   -   -   +   +   -
-*   bit       +1  +1  -1   .   .   .   .  +1  +1  -1  -1  -1  -1  +1  +1
-*   input    0.8 0.8 0.8   .   .   .   . 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4
+*   clock     -1   0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16  17  18  19
+*   channel    Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q   I   Q
+*   polarity   +   +   -   -   +   +   -   -   +   +   -   -   +   +   -   -   +   +   -   -   +
+*   bit       +1  +1  -1   .   .   .   .  +1  +1  -1  -1  -1  -1  +1  +1  -1  +1  +1  -1  +1   .
+*   input    0.8 0.8 0.8   .   .   .   . 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4
 *   reset                  r   r   r   r
 
 * ------------------------------------------------------------------------------
@@ -60,9 +62,11 @@ Vfirst   first_d  0    0
 
 * Forced bits, 2 ns after CLK falls in the clock that they serve
 Vq       q        0    pwl(0 {vdd} 324n {vdd} 325n 0 824n 0 825n {vdd} 1199n {vdd} 1200n 0
-+                          1699n 0 1700n {vdd})
++                          1699n 0 1700n {vdd} 1949n {vdd} 1950n 0 2074n 0 2075n {vdd}
++                          2324n {vdd} 2325n 0 2449n 0 2450n {vdd})
 Vqb      qb       0    pwl(0 0 324n 0 325n {vdd} 824n {vdd} 825n 0 1199n 0 1200n {vdd}
-+                          1699n {vdd} 1700n 0)
++                          1699n {vdd} 1700n 0 1949n 0 1950n {vdd} 2074n {vdd} 2075n 0
++                          2324n 0 2325n {vdd} 2449n {vdd} 2450n 0)
 
 Xclkgen  clk sel_d swap_d rst_d first_d p1 p1b p1e p1eb p2 p2b latch sel selb
 +        swap swapb rst first vdd vss clkgen
@@ -106,7 +110,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 0.2n 2080n 0 0.5n
+tran 0.2n 2585n 0 0.5n
 wrdata model_wave.txt v(p1) v(p1e) v(p2) v(outp) v(outn) v(u2p) v(u2n)
 + v(xsh.sample_p) v(xsh.sample_n) v(xsh.top_p) v(xsh.top_n)
 let rows = length(time)

@@ -24,7 +24,7 @@ module spoqi_model (
     // -------------------------------------------------------------------------
     // Parameter file
     // -------------------------------------------------------------------------
-    localparam int COUNT = 27;
+    localparam int COUNT = 29;
 
     string names [COUNT] = '{
         "vref",      "c1_i",      "c1_q",        "c2_i",        "c2_q",
@@ -32,7 +32,7 @@ module spoqi_model (
         "reset_q",   "a1",        "a2",          "tau1",        "tau2",
         "slew1",     "slew2",     "phase1_s",    "phase2_s",    "cs",
         "cd",        "temp_c",    "noise_ota",   "noise_low",   "comp_offset",
-        "comp_weight", "share"
+        "comp_weight", "couple_i", "couple_q",   "share"
     };
     real values [COUNT];
     bit  found  [COUNT];
@@ -98,7 +98,7 @@ module spoqi_model (
     // Parameters
     // -------------------------------------------------------------------------
     real vref, temp_c;
-    real c1 [2], c2 [2], gain [2], offset [2], reset_level [2];
+    real c1 [2], c2 [2], gain [2], offset [2], reset_level [2], couple [2];
     real a1, a2, tau1, tau2, slew1, slew2, phase1_s, phase2_s;
     real cs, cd, noise_ota, noise_low, comp_offset, comp_weight, share;
 
@@ -109,7 +109,8 @@ module spoqi_model (
     function automatic bit is_scale(input string name);
         return name != "offset_i" && name != "offset_q" && name != "reset_i"
             && name != "reset_q" && name != "noise_ota" && name != "noise_low"
-            && name != "temp_c" && name != "comp_offset" && name != "share";
+            && name != "temp_c" && name != "comp_offset" && name != "couple_i"
+            && name != "couple_q" && name != "share";
     endfunction
 
     task automatic check(input bit good, input string name, input string rule);
@@ -144,6 +145,8 @@ module spoqi_model (
         noise_low      = value_of("noise_low");
         comp_offset    = value_of("comp_offset");
         comp_weight    = value_of("comp_weight");
+        couple[I]      = value_of("couple_i");
+        couple[Q]      = value_of("couple_q");
         share          = value_of("share");
 
         foreach (names[k])
@@ -152,6 +155,8 @@ module spoqi_model (
         check(noise_ota >= 0.0 && noise_ota < 1.0, "noise_ota", "from 0 to 1 V");
         check(noise_low >= 0.0 && noise_low < 1.0, "noise_low", "from 0 to 1 V");
         check(share >= 0.0 && share < 0.5, "share", "from 0 to 0.5");
+        check(couple[I] > -0.5 && couple[I] < 0.5, "couple_i", "between -0.5 and 0.5");
+        check(couple[Q] > -0.5 && couple[Q] < 0.5, "couple_q", "between -0.5 and 0.5");
         check(temp_c > -KELVIN, "temp_c", "above absolute zero");
 
         ktc_cs = $sqrt(2.0 * BOLTZMANN * (temp_c + KELVIN) / cs);
@@ -238,7 +243,7 @@ module spoqi_model (
     // End of phase 1: sample and decision, then phase 2
     // -------------------------------------------------------------------------
     always @(negedge clk) begin
-        real y, v, loss1, loss2, ratio_s, ratio_d, target1, target2;
+        real y, v, loss1, loss2, ratio_s, ratio_d, target1, target2, step_start;
 
         // Phase 1
         u1_seen = settle(out1, u1[channel], tau1, slew1, phase1_s);
@@ -252,6 +257,7 @@ module spoqi_model (
         q = v > 0.0;
 
         // Phase 2
+        step_start = u1[channel];
         if (reset) begin
             u1[channel] = reset_level[channel];
             u2[channel] = 0.0;
@@ -267,6 +273,9 @@ module spoqi_model (
             u1[channel] = settle(u1_seen, target1, tau1, slew1, phase2_s);
             u2[channel] = settle(u2_seen, target2, tau2, slew2, phase2_s);
         end
+
+        // Coupling into the floating int1 pair
+        u1[1 - channel] = u1[1 - channel] + couple[1 - channel] * (u1[channel] - step_start);
         out1 = u1[channel];
         out2 = u2[channel];
     end

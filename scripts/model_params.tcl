@@ -9,7 +9,7 @@ namespace eval model_params {
         c1_i c1_q c2_i c2_q cs cd
         gain_i gain_q offset_i offset_q reset_i reset_q
         tau1 slew1 tau2 slew2 phase1_s phase2_s
-        a1 a2 noise_ota noise_low comp_offset comp_weight temp_c vref
+        a1 a2 noise_ota noise_low comp_offset comp_weight couple_i couple_q temp_c vref
     }
     variable reference 0.8
 
@@ -23,16 +23,22 @@ namespace eval model_params {
     # the forced bit of each clock, and the two swap-step clocks. Clock n has
     # channel n mod 2 (0 is I) and polarity + when n mod 4 is 0 or 3.
     variable fit_input  0.4
-    variable fit_clocks {6 7 8 9 10 11 12 13 14 15}
-    variable fit_bits   {6 1 7 1 8 -1 9 -1 10 -1 11 -1 12 1 13 1 14 1 15 1}
+    variable fit_clocks {5 6 7 8 9 10 11 12 13 14 15 16 17 18 19}
+    variable fit_bits   {5 1 6 1 7 1 8 -1 9 -1 10 -1 11 -1 12 1 13 1 14 -1 15 1 16 1
+        17 -1 18 1 19 1}
     variable step_clocks {0 1}
+
+    # Largest condition number of the joint fit, columns scaled to unit length.
+    # The forced pattern of model_clocked.sp gives about 3.
+    variable fit_condition_limit 30.0
+    variable fit_unknowns {input_i dac_i drift_i input_q dac_q drift_q couple_i couple_q previous}
+
     variable first_rise 135e-9
     variable period     125e-9
 }
 
 source [file join $model_params::root scripts measure.tcl]
 source [file join $model_params::root scripts noise.tcl]
-source [file join $model_params::root benches mismatch_post.tcl]
 
 # ------------------------------------------------------------------------------
 # Numbers
@@ -385,7 +391,6 @@ proc model_params::polarity {clock} {
     return [expr {($clock % 4 == 0 || $clock % 4 == 3) ? 1 : -1}]
 }
 
-# Rows for mismatch::fit_channel, each u1 read 0.5 ns before p1e falls
 # Differential voltage held across both Cs when p1 falls after p1e, the
 # charge that phase 2 transfers
 proc model_params::held_sample {wave times opened} {
@@ -401,42 +406,270 @@ proc model_params::held_sample {wave times opened} {
     return $value
 }
 
+# Rows {clock channel held bit u1}, each u1 read 0.5 ns before p1e falls. A
+# held sample far from the forced input means that the plates were misread.
 proc model_params::fit_rows {wave windows} {
     variable fit_clocks
     variable fit_bits
+    variable fit_input
     set times [dict get $wave time]
     set rows {}
     foreach clock $fit_clocks {
         if {![dict exists $windows $clock]} {
             error "clock $clock is missing from the run"
         }
-        set read [expr {[lindex [dict get $windows $clock] 1] - 0.5e-9}]
+        set opened [lindex [dict get $windows $clock] 1]
+        set read [expr {$opened - 0.5e-9}]
         set u1 [expr {[measure::value_at $times [dict get $wave v(outp)] $read]
             - [measure::value_at $times [dict get $wave v(outn)] $read]}]
-        set held [held_sample $wave $times [lindex [dict get $windows $clock] 1]]
-        puts stderr "held $clock [polarity $clock] $held"
-        lappend rows [list $clock [expr {$clock % 2}] [polarity $clock] \
-            [dict get $fit_bits $clock] $u1]
+        set held [held_sample $wave $times $opened]
+        if {abs($held - [polarity $clock] * $fit_input) > 0.1 * $fit_input} {
+            error [format "clock %d holds %.4f V, not %+.1f V" $clock $held \
+                [expr {[polarity $clock] * $fit_input}]]
+        }
+        lappend rows [list $clock [expr {$clock % 2}] $held [dict get $fit_bits $clock] $u1]
     }
     return $rows
 }
 
-# Offset per clock, gain against the DAC and the state that the reset leaves
-proc model_params::channel_terms {rows} {
-    variable fit_input
-    variable reference
-    set result [dict create]
+# ------------------------------------------------------------------------------
+# Joint fit of both channels and the I/Q coupling
+# ------------------------------------------------------------------------------
+# Each channel c steps from clock n to n + 2 by
+#   du = A_c held - B_c bit + o_c + couple_c dv_next + previous dv_last
+# with dv_next the other channel's step from clock n + 1 to n + 3, which holds
+# the coupling of phase 2 of clock n + 1, and dv_last its step from clock n - 1
+# to n + 1. The last term is not in the model. It is fitted because the clocked
+# run at tt shows it (-6.5e-4), and without it the same run gives gains 0.12 %
+# apart and offset_q 0.26 mV away. Unknowns are in the order of fit_unknowns.
+proc model_params::fit_equations {rows} {
+    set states [dict create]
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "garbled fit row: '$row'"
+        }
+        lassign $row clock channel held bit u1
+        if {![string is integer -strict $clock] || ![string is integer -strict $channel]
+                || [dict exists $states $clock]} {
+            error "fit row with a bad or repeated clock: '$row'"
+        }
+        foreach value [list $held $bit $u1] what {held bit u1} {
+            number $value "$what of clock $clock"
+        }
+        if {$channel != $clock % 2 || abs($bit) != 1.0} {
+            error "fit row out of range: '$row'"
+        }
+        dict set states $clock $row
+    }
+    set clocks [lsort -integer [dict keys $states]]
+    if {[llength $clocks] == 0
+            || [lindex $clocks end] - [lindex $clocks 0] != [llength $clocks] - 1} {
+        error "fit rows do not hold consecutive clocks: $clocks"
+    }
+
+    set equations {}
+    foreach clock [lrange $clocks 1 end-3] {
+        lassign [dict get $states $clock] - channel held bit u1
+        set state {}
+        foreach offset {-1 1 2 3} {
+            lappend state [lindex [dict get $states [expr {$clock + $offset}]] 4]
+        }
+        lassign $state last_other next_other own_after other_after
+        set basis [lrepeat 6 0.0]
+        lset basis [expr {3 * $channel}] $held
+        lset basis [expr {3 * $channel + 1}] [expr {-$bit}]
+        lset basis [expr {3 * $channel + 2}] 1.0
+        set couplings {0.0 0.0}
+        lset couplings $channel [expr {$other_after - $next_other}]
+        lappend equations [list $clock [concat $basis $couplings [expr {$next_other - $last_other}]] \
+            [expr {$own_after - $u1}]]
+    }
+    return [list $states $equations]
+}
+
+# Eigenvalues of a small symmetric matrix by Jacobi rotations
+proc model_params::eigenvalues {matrix} {
+    set size [llength $matrix]
+    for {set sweep 0} {$sweep < 50} {incr sweep} {
+        set off 0.0
+        for {set p 0} {$p < $size} {incr p} {
+            for {set q [expr {$p + 1}]} {$q < $size} {incr q} {
+                set off [expr {$off + [lindex $matrix $p $q] ** 2}]
+            }
+        }
+        if {$off < 1e-30} {
+            break
+        }
+        for {set p 0} {$p < $size} {incr p} {
+            for {set q [expr {$p + 1}]} {$q < $size} {incr q} {
+                set apq [lindex $matrix $p $q]
+                if {abs($apq) < 1e-300} {
+                    continue
+                }
+                set theta [expr {([lindex $matrix $q $q] - [lindex $matrix $p $p]) / (2.0 * $apq)}]
+                set t [expr {($theta >= 0 ? 1.0 : -1.0) / (abs($theta) + sqrt($theta * $theta + 1.0))}]
+                set c [expr {1.0 / sqrt($t * $t + 1.0)}]
+                set s [expr {$t * $c}]
+                for {set k 0} {$k < $size} {incr k} {
+                    set akp [lindex $matrix $k $p]
+                    set akq [lindex $matrix $k $q]
+                    lset matrix $k $p [expr {$c * $akp - $s * $akq}]
+                    lset matrix $k $q [expr {$s * $akp + $c * $akq}]
+                }
+                for {set k 0} {$k < $size} {incr k} {
+                    set apk [lindex $matrix $p $k]
+                    set aqk [lindex $matrix $q $k]
+                    lset matrix $p $k [expr {$c * $apk - $s * $aqk}]
+                    lset matrix $q $k [expr {$s * $apk + $c * $aqk}]
+                }
+            }
+        }
+    }
+    set values {}
+    for {set k 0} {$k < $size} {incr k} {
+        lappend values [lindex $matrix $k $k]
+    }
+    return [lsort -real $values]
+}
+
+# Gaussian elimination with partial pivoting
+proc model_params::solve {matrix vector} {
+    set size [llength $vector]
+    for {set k 0} {$k < $size} {incr k} {
+        lset matrix $k [concat [lindex $matrix $k] [lindex $vector $k]]
+    }
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $matrix $r $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $r
+            }
+        }
+        set swapped [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $k]
+        lset matrix $k $swapped
+        set head [lindex $matrix $k $k]
+        if {abs($head) < 1e-300} {
+            error "singular fit"
+        }
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            set factor [expr {[lindex $matrix $r $k] / $head}]
+            for {set col $k} {$col <= $size} {incr col} {
+                lset matrix $r $col [expr {[lindex $matrix $r $col] - $factor * [lindex $matrix $k $col]}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set k [expr {$size - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $matrix $k $size]
+        for {set col [expr {$k + 1}]} {$col < $size} {incr col} {
+            set sum [expr {$sum - [lindex $matrix $k $col] * [lindex $result $col]}]
+        }
+        lset result $k [expr {$sum / [lindex $matrix $k $k]}]
+    }
+    return $result
+}
+
+# Least squares on columns scaled to unit length. The fit must keep two spare
+# equations and a condition number below the limit, or the forced pattern does
+# not tell the couplings from the gains. One spare equation left the gains
+# 0.04 % from those of a longer scratch run of the deck at tt.
+proc model_params::joint_fit {rows} {
+    variable fit_condition_limit
+    variable fit_unknowns
+    lassign [fit_equations $rows] states equations
+    set unknowns [llength $fit_unknowns]
+    if {[llength $equations] < $unknowns + 2} {
+        error "[llength $equations] paired steps for $unknowns unknowns, at least [expr {$unknowns + 2}] needed"
+    }
+
+    set scales {}
+    for {set k 0} {$k < $unknowns} {incr k} {
+        set sum 0.0
+        foreach equation $equations {
+            set sum [expr {$sum + [lindex $equation 1 $k] ** 2}]
+        }
+        lappend scales [expr {sqrt($sum)}]
+    }
+    if {[tcl::mathfunc::min {*}$scales] <= 0.0} {
+        error "a fit column is empty"
+    }
+
+    set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+    set rhs [lrepeat $unknowns 0.0]
+    foreach equation $equations {
+        lassign $equation - basis step
+        set scaled [lmap value $basis scale $scales {expr {$value / $scale}}]
+        for {set i 0} {$i < $unknowns} {incr i} {
+            lset rhs $i [expr {[lindex $rhs $i] + [lindex $scaled $i] * $step}]
+            for {set j 0} {$j < $unknowns} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $scaled $i] * [lindex $scaled $j]}]
+            }
+        }
+    }
+    set values [eigenvalues $normal]
+    if {[lindex $values 0] <= 0.0} {
+        error "the fit rows do not separate the gains from the couplings"
+    }
+    set condition [expr {sqrt([lindex $values end] / [lindex $values 0])}]
+    if {$condition > $fit_condition_limit} {
+        error [format "the fit rows separate the gains from the couplings poorly (condition %.3g)" $condition]
+    }
+    set solution [lmap value [solve $normal $rhs] scale $scales {expr {$value / $scale}}]
+
+    set squares 0.0
+    foreach equation $equations {
+        lassign $equation - basis step
+        set fitted 0.0
+        foreach value $basis unknown $solution {
+            set fitted [expr {$fitted + $value * $unknown}]
+        }
+        set squares [expr {$squares + ($step - $fitted) ** 2}]
+    }
+
+    set result [dict create equations [llength $equations] condition $condition \
+        residual [expr {sqrt($squares / [llength $equations])}]]
+    foreach name $fit_unknowns value $solution {
+        dict set result $name $value
+    }
+
+    # The first fitted state of each channel holds the reset and the coupling
+    # of the other channel's step just before it
     foreach channel {0 1} name {i q} {
-        set fit [mismatch::fit_channel [lsearch -all -inline -index 1 -integer $rows $channel]]
-        set input_c1 [expr {[dict get $fit input_step] / $fit_input}]
-        set dac_c1 [expr {[dict get $fit dac_step] / $reference}]
+        foreach equation $equations {
+            set clock [lindex $equation 0]
+            if {$clock % 2 == $channel} {
+                break
+            }
+        }
+        set other [expr {[lindex [dict get $states [expr {$clock + 1}]] 4]
+            - [lindex [dict get $states [expr {$clock - 1}]] 4]}]
+        dict set result reset_$name [expr {[lindex [dict get $states $clock] 4]
+            - [dict get $result couple_$name] * $other}]
+    }
+    return $result
+}
+
+# Gain against the DAC, offset per clock, the state that the reset leaves and
+# the couplings
+proc model_params::channel_terms {rows} {
+    variable reference
+    set fit [joint_fit $rows]
+    set result [dict create]
+    foreach name {i q} {
+        set input_c1 [dict get $fit input_$name]
+        set dac_c1 [expr {[dict get $fit dac_$name] / $reference}]
         if {abs($input_c1) < 1e-6 || abs($dac_c1) < 1e-6} {
             error "channel $name shows no input or DAC charge"
         }
         dict set result gain_$name [expr {$input_c1 / $dac_c1}]
-        dict set result offset_$name [expr {[dict get $fit drift] / $input_c1}]
-        dict set result reset_$name [dict get $fit reset_error]
+        dict set result offset_$name [expr {[dict get $fit drift_$name] / $input_c1}]
+        dict set result reset_$name [dict get $fit reset_$name]
+        dict set result couple_$name [dict get $fit couple_$name]
         dict set result c1_run_$name $dac_c1
+    }
+    foreach key {previous condition residual equations} {
+        dict set result fit_$key [dict get $fit $key]
     }
     return $result
 }

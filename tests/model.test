@@ -139,6 +139,21 @@ test model-share {charge sharing moves both int1 pairs toward each other} -body 
     list [format %.6f [lindex $trace 1 5]] [format %.6f [lindex $trace 2 5]]
 } -result {-0.016000 -0.147200}
 
+# With couple_i = 0.01, couple_q = 0.02 and zero input, clock 0's step of I
+# (-0.16 V) moves Q to -0.0032 V, and clock 1's step of Q (-0.16 V) moves I to
+# -0.1616 V. Clock 2 decides -1, so I steps back by 0.16 V and Q reads -0.16 V
+# at clock 3. Without coupling the same clocks read 0, -0.16 V and -0.16 V.
+test model-couple {each floating int1 pair takes its own fraction of the other pair's step} -body {
+    set result {}
+    foreach {into_i into_q} {0.01 0.02 0 0} {
+        set params [case_params couple_$into_i [list couple_i $into_i couple_q $into_q]]
+        set trace [dict get [run_model $params -mode fast -conversions 1 \
+            -samples [lrepeat 64 0.0] -noise 0 -trace 1] trace]
+        lappend result [lmap k {1 2 3} {format %.6f [lindex $trace $k 5]}]
+    }
+    set result
+} -result {{-0.003200 -0.161600 -0.160000} {0.000000 -0.160000 -0.160000}}
+
 # ------------------------------------------------------------------------------
 # Offsets
 # ------------------------------------------------------------------------------
@@ -212,6 +227,10 @@ test model-missing-name {a parameter file without a2 fails} -body {
     run_model [case_params missing {} {a2}] -mode fast -conversions 1 -samples [lrepeat 64 0.0]
 } -returnCodes error -match glob -result {*lacks a2*}
 
+test model-missing-couple {a parameter file without couple_q fails} -body {
+    run_model [case_params no_couple {} {couple_q}] -mode fast -conversions 1 -samples [lrepeat 64 0.0]
+} -returnCodes error -match glob -result {*lacks couple_q*}
+
 test model-garbled-value {a value that is not a number fails} -body {
     run_model [file join $cases model_garbled.txt] -mode fast -conversions 1 \
         -samples [lrepeat 64 0.0]
@@ -223,7 +242,7 @@ test model-garbled-line {a line without '=' fails} -body {
     puts $fd "share 0.01"
     close $fd
     run_model $path -mode fast -conversions 1 -samples [lrepeat 64 0.0]
-} -returnCodes error -match glob -result {*line 27 is not 'name = value'*}
+} -returnCodes error -match glob -result {*line 29 is not 'name = value'*}
 
 test model-unknown-name {a name that the model does not know fails} -body {
     set path [case_params unknown]

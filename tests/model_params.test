@@ -186,36 +186,117 @@ test model-params-phase-cut {a run with one clock fails} -body {
 } -returnCodes error -match glob -result {only * windows in the run}
 
 # ------------------------------------------------------------------------------
-# Charge per clock
+# Joint fit of both channels and the coupling
 # ------------------------------------------------------------------------------
-# c1 0.2 from the DAC and 0.202 from the input (gain 1.01), drift +0.1 mV per
-# I clock and -0.05 mV per Q clock, reset states +1 mV and -0.5 mV
-proc fit_table {} {
-    set rows {}
-    set state {1e-3 -0.5e-3}
+# c1 0.2 from the DAC and 0.202 from the input (gain 1.01) on I, 0.19975 and
+# 0.1994 on Q, drift +0.1 mV per I clock and -0.05 mV per Q clock, couplings
+# -0.004 into I and -0.006 into Q, and -5e-4 of the other channel's previous
+# step. Held samples differ from clock to clock. Each step holds the other
+# channel's next and previous steps, so the steps are iterated to a fixed point.
+proc fit_table {{couplings {-0.004 -0.006}} {previous -5e-4}} {
+    set clocks $model_params::fit_clocks
+    set input {0.202 0.1994}
+    set dac {0.16 0.1598}
     set drift {0.1e-3 -0.05e-3}
-    foreach clock $model_params::fit_clocks {
+    set held [dict create]
+    set own [dict create]
+    foreach clock $clocks {
         set channel [expr {$clock % 2}]
-        set polarity [model_params::polarity $clock]
-        set bit [dict get $model_params::fit_bits $clock]
-        lappend rows [list $clock $channel $polarity $bit [lindex $state $channel]]
-        lset state $channel [expr {[lindex $state $channel] + 0.202 * 0.4 * $polarity
-            - 0.2 * 0.8 * $bit + [lindex $drift $channel]}]
+        dict set held $clock [expr {[model_params::polarity $clock] * (0.4 - 1e-5 * $clock)}]
+        dict set own $clock [expr {[lindex $input $channel] * [dict get $held $clock]
+            - [lindex $dac $channel] * [dict get $model_params::fit_bits $clock]
+            + [lindex $drift $channel]}]
+    }
+    set steps $own
+    for {set pass 0} {$pass < 60} {incr pass} {
+        foreach clock [lrange $clocks 1 end-3] {
+            dict set steps $clock [expr {[dict get $own $clock]
+                + [lindex $couplings [expr {$clock % 2}]] * [dict get $steps [expr {$clock + 1}]]
+                + $previous * [dict get $steps [expr {$clock - 1}]]}]
+        }
+    }
+    set state [dict create [lindex $clocks 0] 2e-3 [lindex $clocks 1] 1e-3]
+    foreach clock [lrange $clocks 0 end-2] {
+        dict set state [expr {$clock + 2}] [expr {[dict get $state $clock] + [dict get $steps $clock]}]
+    }
+    set rows {}
+    foreach clock $clocks {
+        lappend rows [list $clock [expr {$clock % 2}] [dict get $held $clock] \
+            [dict get $model_params::fit_bits $clock] [dict get $state $clock]]
     }
     return $rows
 }
 
-test model-params-channel-terms {known gain, drift and reset come back} -body {
-    set result [model_params::channel_terms [fit_table]]
-    list [format %.5f [dict get $result gain_i]] [format %.5f [dict get $result gain_q]] \
-        [format %.4e [dict get $result offset_i]] [format %.4e [dict get $result offset_q]] \
-        [format %.2e [dict get $result reset_i]] [format %.2e [dict get $result reset_q]] \
-        [format %.4f [dict get $result c1_run_i]]
-} -result {1.01000 1.01000 4.9505e-04 -2.4752e-04 1.00e-03 -5.00e-04 0.2000}
+# State of the first fitted clock of a channel less the coupling of the other
+# channel's step just before it
+proc fit_reset {rows clock coupling} {
+    set first [lindex $model_params::fit_clocks 0]
+    set u [lmap row $rows {lindex $row 4}]
+    set at [expr {$clock - $first}]
+    return [expr {[lindex $u $at] - $coupling * ([lindex $u [expr {$at + 1}]] - [lindex $u [expr {$at - 1}]])}]
+}
 
-test model-params-fit-polarity {the fit clocks hold both polarities and both bits per channel} -body {
+test model-params-joint-fit {known gains, drifts, couplings and resets come back} -body {
+    set rows [fit_table]
+    set result [model_params::channel_terms $rows]
+    list [format %.6f [dict get $result gain_i]] [format %.6f [dict get $result gain_q]] \
+        [format %.5e [dict get $result offset_i]] [format %.5e [dict get $result offset_q]] \
+        [format %.5f [dict get $result c1_run_i]] [format %.5f [dict get $result c1_run_q]] \
+        [format %.6f [dict get $result couple_i]] [format %.6f [dict get $result couple_q]] \
+        [format %.6f [dict get $result fit_previous]] [expr {[dict get $result fit_residual] < 1e-12}] \
+        [expr {abs([dict get $result reset_i] - [fit_reset $rows 6 -0.004]) < 1e-12}] \
+        [expr {abs([dict get $result reset_q] - [fit_reset $rows 7 -0.006]) < 1e-12}]
+} -result {1.010000 0.998248 4.95050e-04 -2.50752e-04 0.20000 0.19975 -0.004000 -0.006000 -0.000500 1 1 1}
+
+test model-params-joint-fit-none {no coupling reads as none} -body {
+    set rows [fit_table {0.0 0.0} 0.0]
+    set result [model_params::channel_terms $rows]
+    list [expr {abs([dict get $result couple_i]) < 1e-12}] [expr {abs([dict get $result couple_q]) < 1e-12}] \
+        [expr {abs([dict get $result fit_previous]) < 1e-12}] \
+        [expr {abs([dict get $result reset_i] - [lindex $rows 1 4]) < 1e-12}] \
+        [expr {abs([dict get $result reset_q] - [lindex $rows 2 4]) < 1e-12}]
+} -result {1 1 1 1 1}
+
+# The forced pattern leaves two spare equations, condition near 3
+test model-params-joint-fit-pattern {the forced pattern leaves two spare equations, well conditioned} -body {
+    set fit [model_params::joint_fit [fit_table]]
+    list [dict get $fit equations] [expr {[dict get $fit condition] < 5.0}]
+} -result {11 1}
+
+test model-params-joint-fit-short {rows short of a spare equation fail} -body {
+    model_params::joint_fit [lrange [fit_table] 0 end-1]
+} -returnCodes error -result {10 paired steps for 9 unknowns, at least 11 needed}
+
+test model-params-joint-fit-gap {a missing clock fails} -body {
+    model_params::joint_fit [lreplace [fit_table] 4 4]
+} -returnCodes error -match glob -result {fit rows do not hold consecutive clocks*}
+
+test model-params-joint-fit-garbled {a garbled row fails} -body {
+    set rows [fit_table]
+    lset rows 4 4 0.0x1
+    model_params::joint_fit $rows
+} -returnCodes error -match glob -result {u1 of clock 9 is not a number*}
+
+test model-params-joint-fit-channel {a row on the wrong channel fails} -body {
+    set rows [fit_table]
+    lset rows 3 1 1
+    model_params::joint_fit $rows
+} -returnCodes error -match glob -result {fit row out of range*}
+
+# Bits that follow the polarity make the other channel's step a sum of the own
+# columns, so the coupling is lost
+test model-params-joint-fit-collinear {a pattern that cannot tell the coupling from the gains fails} -body {
+    set rows {}
+    foreach row [fit_table] {
+        lassign $row clock channel held bit u1
+        lappend rows [list $clock $channel $held [model_params::polarity $clock] $u1]
+    }
+    model_params::joint_fit $rows
+} -returnCodes error -match glob -result {the fit rows*}
+
+test model-params-fit-polarity {the paired steps hold both polarities and both bits per channel} -body {
     set seen {}
-    foreach clock [lrange $model_params::fit_clocks 0 end-2] {
+    foreach clock [lrange $model_params::fit_clocks 1 end-3] {
         lappend seen [list [expr {$clock % 2}] [model_params::polarity $clock] \
             [dict get $model_params::fit_bits $clock]]
     }
@@ -236,7 +317,7 @@ test model-params-write-read {every name is written once and read back} -body {
     set back [model_params::read_params $path]
     removeFile model_params_roundtrip.txt
     list [dict size $back] [dict get $back c1_i] [dict get $back vref]
-} -result {26 1.5 26.5}
+} -result {28 1.5 28.5}
 
 test model-params-write-missing {a missing parameter is not written} -body {
     set path [makeFile {} model_params_short.txt]

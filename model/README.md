@@ -24,11 +24,20 @@ the states held by channel c's CI pairs.
 | Phase 2, rst | u1[c] = reset_c, u2[c] = 0 |
 | Phase 2 | u1[c] settles from u1_obs to (u1[c] (1 + 1/a1) + c1_c (gain_c (x + offset_c) - vref v)) / (1 + (1 + gain_c c1_c + c1_c)/a1) |
 | Phase 2 | u2[c] settles from u2_obs to (u2[c] (1 + 1/a2) + c2_c u1_obs) / (1 + (1 + c2_c)/a2) |
+| End of phase 2 | the other channel's int1 pair (c') moves by couple_c' (u1[c] after phase 2 - u1[c] before it), a reset included |
 
 The state reached at the end of phase 2 is what the pair keeps, so an
 incomplete transfer stays in the loop. Settling over a window T starts with a
 slew at the rate slew while the remaining step exceeds slew x tau, and continues
 as a single-pole exponential with the constant tau.
+
+The coupling terms stand for the charge that an integration step of the
+selected pair puts onto the floating pair through the drawn int1's plate wiring
+and select-switch capacitances. The two directions are not alike in the drawn
+int1, so each has its own parameter. The clocked block run holds a DC input, so
+the other channel's steps there follow the own input, and a fit of each channel
+alone reads the coupling as an I/Q gain difference. The parameter runs therefore
+fit both channels and both directions together.
 
 ## 2 Parameters
 
@@ -57,6 +66,7 @@ parameters are listed below.
 | noise_low | V rms | input-referred noise common to a conversion |
 | comp_offset | V | comparator offset, referred to u1 |
 | comp_weight | | comparator weight of u2 (2) |
+| couple_i, couple_q | | fraction of the other int1 pair's phase-2 step that reaches this channel's floating pair, either sign |
 | share | | fraction of the int1 state difference exchanged at each channel change (optional) |
 
 ## 3 Noise
