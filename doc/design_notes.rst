@@ -938,3 +938,65 @@ of the run before. The rule now removes the GDS before Magic runs, so a
 failed script leaves none and the rule's size check fails. With the slip
 mended, a KLayout XOR of every layer and of the labels against the earlier
 GDS found no difference.
+
+6 Real-number model
+===================
+
+6.1 Channel gains read through the other channel's step
+-------------------------------------------------------
+
+The model's first parameter runs fitted each channel of a clocked run of sh,
+dac, int1 and int2 alone, with forced bits and a 0.4 V DC input in the
+pattern of the mismatch bench, for its input step, DAC step and drift per
+clock. At tt this gave input-over-DAC gains of 1.0083 on I and 0.9964 on Q,
+although both channels share Cs and Cd and the held samples of the run read
++-0.39998 V at every clock. With those gains the model missed the transistors'
+residue-corrected estimates by 4.69 mV in the tones bench at tt, while a run
+with a gain of 1 on both channels missed them by 0.96 mV.
+
+While one CI pair floats, the step that the other channel takes in phase 2
+couples into it through the plate wiring and the select switches of the drawn
+int1. With the DC pattern the other channel's step carries the opposite input
+polarity on I's clocks and the same polarity on Q's, so a fit of one channel
+alone takes the coupling for a gain. In a conversion of a tone the other
+channel's steps average to almost nothing, which is why the transistors show
+no such gain difference.
+
+The model now moves the floating pair by couple_c times the other pair's
+phase-2 step, and the parameter runs fit both channels together with the other
+channel's measured step as a regressor. The forced pattern runs four clocks
+longer, so that the nine unknowns have two spare equations, and the bits of
+the added clocks no longer follow the other channel's. At tt the fit reads
+couple_i = -0.0041 and couple_q = -0.0056, gains of 1.0005 and 1.0006, and a
+residual of 22 uV rms. One more regressor, the other channel's step in the
+clock before, reads -6.5e-4; the model leaves it out, and its cause is not
+known. Replayed on the held samples of the tones run at tt, the model then
+misses the transistors' estimates by 0.29 mV against 0.37 mV for the ideal
+reference. The longer pattern costs about 1 CPU minute more a corner.
+
+6.2 Held samples read after the top plates had moved
+----------------------------------------------------
+
+The tones bench read each held sample when p1 fell, some nanoseconds after
+p1e had opened the bottom plates. Between the two edges the sampling plates
+still follow the input, and the floating top plates follow them through Cs
+less the share that their own parasitic capacitance takes. The sample that the
+ideal reference and the model were fed thus carried a part of the input's
+slope, which at fs/4 lies along the other channel: at tt the transistors'
+estimates differed from the ideal by +0.15 % of Q on I and -0.11 % of I on Q,
+0.86 mV in all. Held samples are now read when p1e falls, in the tones and
+slow benches and in the model's parameter runs alike. The ideal reference's
+fine difference fell to 0.37 mV on the same transients.
+
+6.3 Tone phase of the model record
+----------------------------------
+
+With ideal parameters the slow-mode record of the specification reads
+62.04 to 62.97 dB SNDR over the phase of its first I sample (62.97 dB at 0,
+62.29 dB at 27 and 62.04 dB at 60 degrees), while image rejection stays at
+50.3 to 50.4 dB. The record uses 60 degrees, where the ideal loop is lowest.
+
+6.4 I/Q charge sharing of int1 in the model
+-------------------------------------------
+
+XXXSHARE

@@ -391,17 +391,17 @@ proc model_params::polarity {clock} {
     return [expr {($clock % 4 == 0 || $clock % 4 == 3) ? 1 : -1}]
 }
 
-# Differential voltage held across both Cs when p1 falls after p1e, the
-# charge that phase 2 transfers
+# Differential voltage held across both Cs when p1e falls, read as the tones
+# bench reads its held samples, so that gain and offset refer to the same
+# samples that the model is fed there
 proc model_params::held_sample {wave times opened} {
     set falls [measure::crossings $times [dict get $wave v(p1)] [expr {0.5 * [tcl::mathfunc::max {*}[dict get $wave v(p1)]]}] fall]
-    set held [measure::first_after $falls $opened [expr {$opened + 20e-9}]]
-    if {$held eq ""} {
+    if {[measure::first_after $falls $opened [expr {$opened + 20e-9}]] eq ""} {
         error "no p1 fall after p1e at [format %.1f [expr {1e9 * $opened}]] ns"
     }
     set value 0.0
     foreach {plate sign} {v(xsh.sample_p) 1 v(xsh.top_p) -1 v(xsh.sample_n) -1 v(xsh.top_n) 1} {
-        set value [expr {$value + $sign * [measure::value_at $times [dict get $wave $plate] $held]}]
+        set value [expr {$value + $sign * [measure::value_at $times [dict get $wave $plate] $opened]}]
     }
     return $value
 }
