@@ -24,7 +24,7 @@ module spoqi_model (
     // -------------------------------------------------------------------------
     // Parameter file
     // -------------------------------------------------------------------------
-    localparam int COUNT = 29;
+    localparam int COUNT = 30;
 
     string names [COUNT] = '{
         "vref",      "c1_i",      "c1_q",        "c2_i",        "c2_q",
@@ -32,7 +32,7 @@ module spoqi_model (
         "reset_q",   "a1",        "a2",          "tau1",        "tau2",
         "slew1",     "slew2",     "phase1_s",    "phase2_s",    "cs",
         "cd",        "temp_c",    "noise_ota",   "noise_low",   "comp_offset",
-        "comp_weight", "couple_i", "couple_q",   "share"
+        "comp_weight", "couple_i", "couple_q",   "carry",       "share"
     };
     real values [COUNT];
     bit  found  [COUNT];
@@ -98,9 +98,9 @@ module spoqi_model (
     // Parameters
     // -------------------------------------------------------------------------
     real vref, temp_c;
-    real c1 [2], c2 [2], gain [2], offset [2], reset_level [2], couple [2];
+    real c1 [2], c2 [2], gain [2], offset [2], reset_level [2], couple [2], last_step [2];
     real a1, a2, tau1, tau2, slew1, slew2, phase1_s, phase2_s;
-    real cs, cd, noise_ota, noise_low, comp_offset, comp_weight, share;
+    real cs, cd, noise_ota, noise_low, comp_offset, comp_weight, carry, share;
 
     // Input-referred kT/C rms of the Cs and Cd pairs
     real ktc_cs, ktc_cd;
@@ -110,7 +110,7 @@ module spoqi_model (
         return name != "offset_i" && name != "offset_q" && name != "reset_i"
             && name != "reset_q" && name != "noise_ota" && name != "noise_low"
             && name != "temp_c" && name != "comp_offset" && name != "couple_i"
-            && name != "couple_q" && name != "share";
+            && name != "couple_q" && name != "carry" && name != "share";
     endfunction
 
     task automatic check(input bit good, input string name, input string rule);
@@ -147,6 +147,7 @@ module spoqi_model (
         comp_weight    = value_of("comp_weight");
         couple[I]      = value_of("couple_i");
         couple[Q]      = value_of("couple_q");
+        carry          = value_of("carry");
         share          = value_of("share");
 
         foreach (names[k])
@@ -157,6 +158,7 @@ module spoqi_model (
         check(share >= 0.0 && share < 0.5, "share", "from 0 to 0.5");
         check(couple[I] > -0.5 && couple[I] < 0.5, "couple_i", "between -0.5 and 0.5");
         check(couple[Q] > -0.5 && couple[Q] < 0.5, "couple_q", "between -0.5 and 0.5");
+        check(carry > -0.5 && carry < 0.5, "carry", "between -0.5 and 0.5");
         check(temp_c > -KELVIN, "temp_c", "above absolute zero");
 
         ktc_cs = $sqrt(2.0 * BOLTZMANN * (temp_c + KELVIN) / cs);
@@ -210,6 +212,7 @@ module spoqi_model (
         u1[Q]        = reset_level[Q];
         u2[I]        = 0.0;
         u2[Q]        = 0.0;
+        last_step    = '{0.0, 0.0};
         out1         = 0.0;
         out2         = 0.0;
         low          = 0.0;
@@ -272,10 +275,14 @@ module spoqi_model (
                         + c2[channel] * u1_seen / loss2;
             u1[channel] = settle(u1_seen, target1, tau1, slew1, phase2_s);
             u2[channel] = settle(u2_seen, target2, tau2, slew2, phase2_s);
+
+            // Part of the other pair's last step that this transfer carries
+            u1[channel] = u1[channel] + carry * last_step[1 - channel];
         end
+        last_step[channel] = u1[channel] - step_start;
 
         // Coupling into the floating int1 pair
-        u1[1 - channel] = u1[1 - channel] + couple[1 - channel] * (u1[channel] - step_start);
+        u1[1 - channel] = u1[1 - channel] + couple[1 - channel] * last_step[channel];
         out1 = u1[channel];
         out2 = u2[channel];
     end

@@ -6,7 +6,7 @@ namespace eval model {
     variable names {
         vref c1_i c1_q c2_i c2_q gain_i gain_q offset_i offset_q reset_i reset_q
         a1 a2 tau1 tau2 slew1 slew2 phase1_s phase2_s cs cd temp_c noise_ota
-        noise_low comp_offset comp_weight couple_i couple_q share
+        noise_low comp_offset comp_weight couple_i couple_q carry share
     }
 }
 

@@ -9,7 +9,7 @@ namespace eval model_params {
         c1_i c1_q c2_i c2_q cs cd
         gain_i gain_q offset_i offset_q reset_i reset_q
         tau1 slew1 tau2 slew2 phase1_s phase2_s
-        a1 a2 noise_ota noise_low comp_offset comp_weight couple_i couple_q temp_c vref
+        a1 a2 noise_ota noise_low comp_offset comp_weight couple_i couple_q carry temp_c vref
     }
     variable reference 0.8
 
@@ -439,9 +439,9 @@ proc model_params::fit_rows {wave windows} {
 #   du = A_c held - B_c bit + o_c + couple_c dv_next + previous dv_last
 # with dv_next the other channel's step from clock n + 1 to n + 3, which holds
 # the coupling of phase 2 of clock n + 1, and dv_last its step from clock n - 1
-# to n + 1. The last term is not in the model. It is fitted because the clocked
-# run at tt shows it (-6.5e-4), and without it the same run gives gains 0.12 %
-# apart and offset_q 0.26 mV away. Unknowns are in the order of fit_unknowns.
+# to n + 1, which the transfer of clock n partly carries (the model's carry).
+# Without the last term the clocked run at tt gives gains 0.12 % apart and
+# offset_q 0.26 mV away. Unknowns are in the order of fit_unknowns.
 proc model_params::fit_equations {rows} {
     set states [dict create]
     foreach row $rows {
@@ -671,6 +671,7 @@ proc model_params::channel_terms {rows} {
     foreach key {previous condition residual equations} {
         dict set result fit_$key [dict get $fit $key]
     }
+    dict set result carry [dict get $fit previous]
     return $result
 }
 

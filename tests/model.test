@@ -154,6 +154,20 @@ test model-couple {each floating int1 pair takes its own fraction of the other p
     set result
 } -result {{-0.003200 -0.161600 -0.160000} {0.000000 -0.160000 -0.160000}}
 
+# With carry = 0.01 and zero input, clock 0 steps I by -0.16 V, and clock 1's
+# transfer takes Q by -0.16 V and 1 % of I's step: -0.1616 V, read at clock 3.
+# Clock 2 steps I by +0.16 V plus 1 % of Q's -0.1616 V: -0.001616 V at clock 2's
+# next read, clock 4.
+test model-carry {each transfer carries its own fraction of the other pair's last step} -body {
+    set result {}
+    foreach carry {0.01 0} {
+        set trace [dict get [run_model [case_params carry_$carry [list carry $carry]] -mode fast \
+            -conversions 1 -samples [lrepeat 64 0.0] -noise 0 -trace 1] trace]
+        lappend result [lmap k {3 4} {format %.6f [lindex $trace $k 5]}]
+    }
+    set result
+} -result {{-0.161600 -0.001616} {-0.160000 0.000000}}
+
 # ------------------------------------------------------------------------------
 # Offsets
 # ------------------------------------------------------------------------------
@@ -242,7 +256,7 @@ test model-garbled-line {a line without '=' fails} -body {
     puts $fd "share 0.01"
     close $fd
     run_model $path -mode fast -conversions 1 -samples [lrepeat 64 0.0]
-} -returnCodes error -match glob -result {*line 29 is not 'name = value'*}
+} -returnCodes error -match glob -result {*line 30 is not 'name = value'*}
 
 test model-unknown-name {a name that the model does not know fails} -body {
     set path [case_params unknown]

@@ -317,7 +317,7 @@ test model-params-write-read {every name is written once and read back} -body {
     set back [model_params::read_params $path]
     removeFile model_params_roundtrip.txt
     list [dict size $back] [dict get $back c1_i] [dict get $back vref]
-} -result {28 1.5 28.5}
+} -result {29 1.5 29.5}
 
 test model-params-write-missing {a missing parameter is not written} -body {
     set path [makeFile {} model_params_short.txt]

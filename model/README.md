@@ -24,6 +24,7 @@ the states held by channel c's CI pairs.
 | Phase 2, rst | u1[c] = reset_c, u2[c] = 0 |
 | Phase 2 | u1[c] settles from u1_obs to (u1[c] (1 + 1/a1) + c1_c (gain_c (x + offset_c) - vref v)) / (1 + (1 + gain_c c1_c + c1_c)/a1) |
 | Phase 2 | u2[c] settles from u2_obs to (u2[c] (1 + 1/a2) + c2_c u1_obs) / (1 + (1 + c2_c)/a2) |
+| Phase 2 | u1[c] then takes carry times the other pair's last phase-2 step |
 | End of phase 2 | the other channel's int1 pair (c') moves by couple_c' (u1[c] after phase 2 - u1[c] before it), a reset included |
 
 The state reached at the end of phase 2 is what the pair keeps, so an
@@ -67,6 +68,7 @@ parameters are listed below.
 | comp_offset | V | comparator offset, referred to u1 |
 | comp_weight | | comparator weight of u2 (2) |
 | couple_i, couple_q | | fraction of the other int1 pair's phase-2 step that reaches this channel's floating pair, either sign |
+| carry | | fraction of the other int1 pair's last phase-2 step that the next transfer carries, either sign |
 | share | | fraction of the int1 state difference exchanged at each channel change (optional) |
 
 ## 3 Noise
