@@ -968,11 +968,41 @@ channel's measured step as a regressor. The forced pattern runs four clocks
 longer, so that the nine unknowns have two spare equations, and the bits of
 the added clocks no longer follow the other channel's. At tt the fit reads
 couple_i = -0.0041 and couple_q = -0.0056, gains of 1.0005 and 1.0006, and a
-residual of 22 uV rms. One more regressor, the other channel's step in the
-clock before, reads -6.5e-4; the model leaves it out, and its cause is not
-known. Replayed on the held samples of the tones run at tt, the model then
-misses the transistors' estimates by 0.29 mV against 0.37 mV for the ideal
-reference. The longer pattern costs about 1 CPU minute more a corner.
+residual of 22 uV rms. Replayed on the held samples of the tones run at tt,
+the model then misses the transistors' estimates by 0.29 mV against 0.37 mV
+for the ideal reference. The longer pattern costs about 1 CPU minute more a
+corner.
+
+The fit also reads a term of the other channel's step in the clock before
+(-6.5e-4 at tt, -7.0e-4 at ff_cold), which the model now carries as carry,
+because without it the same run gives gains 0.12 % apart and offset_q 0.26 mV
+away. Its cause is not known.
+
+The own row model_fine_agreement stays close to its limit at ff_cold. The
+attempts and what they read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - model_fine_error_mv
+   * - 1. Gains of each channel fitted alone
+     - 4.69 mV at tt (sim)
+   * - 2. Coupling term and joint fit, held samples read when p1e falls (6.2)
+     - 0.29 mV at tt (replay), 0.19 mV at ss_hot and 0.53 mV at ff_cold (sim,
+       the fit still reading its held samples at p1's fall), 0.4996 mV at
+       ff_cold with the fit reading them at p1e's fall (replay)
+   * - 3. carry term; a DAC scale from the measured DAC step in place of the
+       netlist's c1, tried and not kept
+     - 0.5015 and 0.5011 mV at ff_cold (replay)
+
+A replay runs the tones bench's post-processing again on the transients of an
+earlier tones run with new parameters. At ff_cold the transistors' estimates
+less the model's fit an offset of -0.33 mV on I and +0.22 mV on Q, with gain
+and cross terms of 0.03 % or less: the offsets that the forced-bit block run
+reads at ff_cold (+0.20 and -0.12 mV) are not those of the whole circuit
+converting a tone. The cause is not found.
 
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------
@@ -999,4 +1029,11 @@ With ideal parameters the slow-mode record of the specification reads
 6.4 I/Q charge sharing of int1 in the model
 -------------------------------------------
 
-XXXSHARE
+The int1 hold bench reads about 2e-4 of the difference of the two CI pairs'
+states passing between them at each channel swap (5.7), and the hold rows stay
+missed. `make model-share` runs the model bench at tt once as sign-off runs it
+and once with that fraction in the model's share term. In the run at commit
+0b4e58f the slow-mode record read 61.13 dB SNDR and 50.44 dB image rejection
+without sharing and 61.04 and 50.31 dB with it, so the drift costs about
+0.1 dB of either figure, far inside both limits. Sign-off runs the model
+without sharing.

@@ -278,7 +278,9 @@ list of the sign-off configuration.
      - The model carries a charge-sharing term between the two pairs, zero in
        sign-off. `make model-share` runs the specification's record at tt
        with and without the fraction that the hold bench reads.
-     - make model-share, recorded in the design notes (6.3). XXXSHARE
+     - make model-share, recorded in the design notes (6.4). At tt the
+       record read 61.13 dB SNDR and 50.44 dB image rejection without the
+       sharing and 61.04 and 50.31 dB with 2e-4 of it (model).
    * - R14
      - In int1_settle at ss_hot the swap step rings in common mode by about
        100 mV for three cycles, while settling is met.

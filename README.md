@@ -32,11 +32,13 @@ fingers and MIM units written as one device of m units (design notes 5.6); int1'
 own sign-off simulates Magic's netlist as it is. The other blocks are still
 schematics with estimated wire loads. The bias headroom rows run on the
 schematics (signoff/schematic.toml), because they read device internals, and
-an extraction of capacitance alone leaves the operating point unchanged. No
-figure comes from a model yet. Each figure names its run: the clean-clone CI
-run at commit d29a89e (CI), `signoff sim signoff/spoqi.toml BENCH --corner C`
-of the bench alone (sim), the crossed-corner run (`make crossed`, design notes
-1.11), or `make hold`.
+an extraction of capacitance alone leaves the operating point unchanged. The
+SNDR and image-rejection rows come from the real-number model in model/, whose
+parameters are taken at each corner from block runs on the same netlists
+(section 5). Each figure names its run: the clean-clone CI run at commit XXXCOMMIT
+(CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
+(sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
+or `make model-share`.
 
 | Row | Limit | Worst (corner) | Run | Status |
 |---|---|---|---|---|
@@ -51,8 +53,11 @@ of the bench alone (sim), the crossed-corner run (`make crossed`, design notes
 | Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 4.56 mV (I), 4.62 mV (Q) at tt; 8.13 and 7.84 mV with the levels exchanged | `make hold`, and a scratch run with the levels exchanged | missed, extracted, pending (design notes 5.7) |
-| Model codes against transistor codes | at most 2 LSB | not measured | | pending: no model |
-| Model SNDR and image rejection | 48 dB, 40 dB | not measured | | pending: no model |
+| Model SNDR, slow mode, -3 dBFS tone 7.75 kHz above 2 MHz | at least 48 dB (stretch 54 dB) | XXXSNDR | CI | met, model |
+| Model image rejection, same record | at least 40 dB | XXXIRR | CI | met, model |
+| Model codes against transistor codes, fast mode, three tones | at most 2 LSB | XXXAGREE | CI | met, model against extracted |
+| Model's residue-corrected estimate against the transistors' (own row) | at most 0.5 mV | XXXFINE | CI | XXXFINESTATUS |
+| Model, fast mode, same kind of record (no row) | none | XXXFAST | CI | model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
 | Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117.4 uV (ff_cold), 90.8 to 117.4 uV | CI | missed at three corners, extracted |
 
@@ -69,8 +74,9 @@ tt on the extracted int1 in the CI run: -19.3 to +17.7 mV and -0.023 to
 ## 2 Getting started
 
 The machine image carries ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with
-read_slang, the SKY130 kit under `$PDK_ROOT` and `signoff`. Two commands do all
-the rest on a fresh machine:
+read_slang, the SKY130 kit under `$PDK_ROOT` and `signoff`. The spectrum
+script needs Python 3 with numpy (Debian's python3-numpy, which `.ci/run`
+installs). Two commands do all the rest on a fresh machine:
 
 ```
 make tones    # netlists, compiles the logic and runs the main transient at typical
@@ -79,8 +85,9 @@ make test     # the product code's tests
 
 `make tones` runs the whole modulator in fast mode on three 2 MHz tones at the
 typical corner and prints, for each tone, the I and Q codes of the circuit next
-to the ideal incremental modulator fed the samples that the circuit held. It
-takes about 10 minutes on three cores.
+to the ideal incremental modulator fed the samples that the circuit held, and
+the real-number model's codes and fine estimates on the same samples. It takes
+about 6 minutes on six cores.
 
 `signoff` is the project's sign-off tool and the project needs it. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints the pending
@@ -99,10 +106,11 @@ The sources are arranged as follows.
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
-| `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference, the held-sample measurement, noise arithmetic, the tone scan, CPU time of each run |
+| `model/` | real-number SystemVerilog model of the analog path and its top with the unchanged sequencer, with its description |
+| `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference and its residue-corrected estimate, the held-sample measurement, noise arithmetic, the model's parameter runs and its Icarus runner, the model-against-transistor comparison, SNDR and image rejection of a complex record (spectrum.py, numpy), the tone scan, CPU time of each run |
 | `signoff/` | sign-off configurations (modulator, drawn first integrator, bias headroom on the schematics), the locked limits and the pending list |
 | `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
-| `signoff/outside/` | the int1 hold bench and its rows, run outside CI by `make hold` |
+| `signoff/outside/` | the int1 hold bench and its rows (`make hold`), and the model record with int1's I/Q charge sharing (`make model-share`), run outside CI |
 | `tests/` | tests of the product code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the picture of the drawn int1 (`make layout-png`) |
 
@@ -147,8 +155,27 @@ The first integrator has its own configuration of kind analog with the locked
 settling row, DRC and LVS of its layout, and a planted layout fault. It lists
 int1 alone; the settling bench's sampler, DAC, clocks and next stage enter as
 included schematic netlists. The layout fault joins one CI unit to the wrong
-pair and is caught by LVS. The modulator's planted circuit fault
+pair and is caught by LVS. The modulator's first planted circuit fault
 cuts OTA2's compensation capacitors and is caught by int2's phase margin.
+
+The model bench runs three block decks at each corner through the corner's
+header and netlists: a clocked run of clkgen, sh, dac, the extracted int1,
+int2 and comp with forced bits (each channel's gain, offset and reset state,
+the I/Q coupling of the drawn int1, the settling constant and slew of both
+integrators, the phase windows), a static phase-2 deck (.noise of the OTA and
+switches, both OTAs' DC gain, the MIM unit capacitance for the ratios read
+from the netlist) and a comparator deck (offset and u2 weight). It writes the
+parameters into its run folder, runs the model in Icarus with spoqi_seq
+unchanged on 1024 conversions of the specification's record in slow mode and
+of the same kind of record in fast mode, with seeded kT/C and OTA noise, and
+measures both records with scripts/spectrum.py. The tones bench makes the same
+block runs at its corner and feeds the model the samples held on Cs, without
+noise, for model_error_lsb and the own row model_fine_error_mv; the ideal
+reference's fine difference is printed beside it. The second circuit fault
+enters one of dac's two n-side Cd units alone and is caught by the model's
+SNDR, through the offsets that the block runs read. Sign-off runs the model
+without the I/Q charge sharing that the hold bench reads; `make model-share`
+runs the record at typical with it (design notes 6.4).
 
 The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run at
 6eb16c7 took 23.8 minutes on 8 cores and 155.9 CPU minutes over the three
