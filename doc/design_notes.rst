@@ -478,9 +478,27 @@ the unchanged deck run beside it, and none kept its figures.
      - 20.7 against 33.9 CPU s
      - offset_q 0.308 against 0.431 mV and the I/Q offset difference 0.305
        against 0.461 mV. Not taken.
+   * - model_clocked with a 2 ns step limit in place of 0.5 ns
+     - 119 against 162 CPU s
+     - tau1 5.2 against 2.5 ns and tau2 11.9 against 4.0 ns: the tail of each
+       step has too few points for its fit. Not taken.
+   * - model_clocked without the comparator's latch clock
+     - 159 against 162 CPU s
+     - No gain. Not taken.
+   * - model_clocked split in two: the forced-bit fit with int2's Cs2
+       switched onto int1's output as its load, and a 330 ns run of the swap
+       steps with int2 and comp
+     - 90 + 26 against 154 CPU s at tt, 113 + 31 against 259 at ff_cold
+     - tau, slew and the phase windows unchanged; at tt offset_q moved by
+       30 uV and the couplings by 4 and 9 %, at ff_cold the gains by up to
+       5e-4 and the offsets by 50 to 63 uV. Not taken.
 
 The sign-off run therefore keeps every bench as it was, and its CPU minutes
-are those that CI prints.
+are those that CI prints. The model's clocked deck is the largest new cost
+(162 CPU s at tt, 244 s at ff_cold, twelve runs in sign-off). Its fit moves by
+about as much as the split above when only the step limit changes from 0.5 to
+0.45 ns (gains by up to 4e-4, offsets by 20 to 25 uV, couplings by 4 to 5 %),
+so a cut of that deck can be judged only against that spread.
 
 2 Integrators
 =============
@@ -1002,7 +1020,10 @@ earlier tones run with new parameters. At ff_cold the transistors' estimates
 less the model's fit an offset of -0.33 mV on I and +0.22 mV on Q, with gain
 and cross terms of 0.03 % or less: the offsets that the forced-bit block run
 reads at ff_cold (+0.20 and -0.12 mV) are not those of the whole circuit
-converting a tone. The cause is not found.
+converting a tone. The cause is not found. The fit itself moves with the
+step limit of its deck (1.13): at tt a limit of 0.45 ns in place of 0.5 ns
+took the replayed figure from 0.29 to 0.32 mV, so the figures above carry a
+few hundredths of a millivolt of that.
 
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------

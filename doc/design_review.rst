@@ -255,9 +255,10 @@ list of the sign-off configuration.
        the tones bench's own parameter runs and the model fault's rerun add
        about 40 more.
      - serious
-     - The model's block runs are three decks a corner (about 2 CPU minutes at
-       tt). Cuts of today's benches were measured one deck at tt (design
-       notes, 1.13); none kept its figures, so none was taken.
+     - The model's block runs are three decks a corner (about 3 CPU minutes at
+       tt and 5 at ff_cold). Cuts of today's benches and of the model's
+       clocked deck were measured one deck at a time (design notes, 1.13);
+       none kept its figures, so none was taken.
      - CI prints the CPU minutes of each bench and of each configuration, and
        their sum against the budget of 200. XXXCPU
    * - R12
