@@ -260,7 +260,9 @@ list of the sign-off configuration.
        clocked deck were measured one deck at a time (design notes, 1.13);
        none kept its figures, so none was taken.
      - CI prints the CPU minutes of each bench and of each configuration, and
-       their sum against the budget of 200. XXXCPU
+       their sum against the budget of 200. The clean-clone CI run at
+       0d4e22b took 239.9 CPU minutes (tones 113.6, model 15.2, model fault
+       11.4), so the budget is missed and stands in the pending list.
    * - R12
      - The SNDR row counts the DC bin, and the model had no offset of the
        integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
@@ -271,7 +273,9 @@ list of the sign-off configuration.
        forced bits at each corner.
      - model bench at four corners (param_offset_i, param_offset_q,
        param_reset_i, param_reset_q); spectrum test of a -3 dBFS tone with
-       0.43 mV on one channel (62.39 dB). XXXOFFSET
+       0.43 mV on one channel (62.39 dB). In the CI run at 0d4e22b the
+       offsets read -0.12 to +0.20 mV and the model's SNDR 60.26 to
+       61.45 dB.
    * - R13
      - The int1 hold drift (design review L2) stays missed at 4.56 mV against
        0.077 mV, and its effect on the product's figures was not measured.
@@ -298,7 +302,7 @@ list of the sign-off configuration.
        channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
      - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
        4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
-       XXXFAULT
+       The fault was caught in the CI run at 0d4e22b.
    * - R17
      - On the plan's own figures the sign-off run would take about 230 CPU
        minutes.
@@ -314,7 +318,11 @@ list of the sign-off configuration.
        transistors, at most 0.5 mV. The ideal reference's figure is printed
        beside it.
      - tones at four corners (model_fine_error_mv, ideal_fine_error_mv).
-       XXXFINE
+       In the CI run at 0d4e22b the model differed from the transistors by
+       0.16 to 0.31 mV at tt, ss_cold and ss_hot and by 0.5015 mV at ff_cold,
+       where the ideal differed by 1.71 mV. The row is missed at ff_cold after
+       three recorded attempts (design notes 6.1) and stands in the pending
+       list. model_error_lsb read 0 at all four corners.
    * - R19
      - $dist_normal works in integers, so a kT/C deviation written in volts
        rounds to zero.

@@ -35,7 +35,7 @@ schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. The
 SNDR and image-rejection rows come from the real-number model in model/, whose
 parameters are taken at each corner from block runs on the same netlists
-(section 5). Each figure names its run: the clean-clone CI run at commit XXXCOMMIT
+(section 5). Each figure names its run: the clean-clone CI run at commit 0d4e22b
 (CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
 (sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
 or `make model-share`.
@@ -46,30 +46,32 @@ or `make model-share`.
 | int1 phase margin, differential and CM | at least 55 deg | 73.6 and 68.0 deg (ss_hot); 63.9 and 62.1 deg crossed | CI; crossed | met, extracted |
 | int2 loop gain, phase margin, CM phase margin | 60 dB, 55 deg, 55 deg | 75.0 dB, 81.7 deg, 73.2 deg (ss_hot); 62.6 dB, 76.3 deg, 66.7 deg crossed | CI; crossed | met, schematic |
 | int1 settling of a 0.8 V step to 0.1 % | at most 50 ns | 36.5 ns (ss_hot), Magic's netlist and the merged one alike | CI, signoff/int1.toml and signoff/spoqi.toml | met, extracted |
-| Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt, ss_cold), 1 LSB (ss_hot, ff_cold) | CI | met, extracted |
-| Slow mode, one tone, code against the ideal | at most 4 LSB | 1 LSB (tt) | CI | met, extracted |
+| Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt, ss_cold, ss_hot), 1 LSB (ff_cold) | CI | met, extracted |
+| Slow mode, one tone, code against the ideal | at most 4 LSB | 0 LSB (tt) | CI | met, extracted |
 | Supply power, slow mode | at most 2.5 mW | 0.996 mW (tt) | CI | met, extracted |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.46 mV (ss_cold) | CI | met, extracted |
 | Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 4.56 mV (I), 4.62 mV (Q) at tt; 8.13 and 7.84 mV with the levels exchanged | `make hold`, and a scratch run with the levels exchanged | missed, extracted, pending (design notes 5.7) |
-| Model SNDR, slow mode, -3 dBFS tone 7.75 kHz above 2 MHz | at least 48 dB (stretch 54 dB) | XXXSNDR | CI | met, model |
-| Model image rejection, same record | at least 40 dB | XXXIRR | CI | met, model |
-| Model codes against transistor codes, fast mode, three tones | at most 2 LSB | XXXAGREE | CI | met, model against extracted |
-| Model's residue-corrected estimate against the transistors' (own row) | at most 0.5 mV | XXXFINE | CI | XXXFINESTATUS |
-| Model, fast mode, same kind of record (no row) | none | XXXFAST | CI | model |
+| Model SNDR, slow mode, -3 dBFS tone 7.75 kHz above 2 MHz | at least 48 dB (stretch 54 dB) | 60.26 dB (ff_cold), 60.26 to 61.45 dB | CI | met, model |
+| Model image rejection, same record | at least 40 dB | 50.19 dB (ff_cold), 50.19 to 50.44 dB | CI | met, model |
+| Model codes against transistor codes, fast mode, three tones | at most 2 LSB | 0 LSB (all four corners) | CI | met, model against extracted |
+| Model's residue-corrected estimate against the transistors' (own row) | at most 0.5 mV | 0.5015 mV (ff_cold); 0.16 to 0.31 mV at the other corners | CI | missed at ff_cold, pending (design notes 6.1) |
+| Model, fast mode, same kind of record: SNDR and image rejection (no row) | none | 49.20 to 49.90 dB and 44.23 to 44.48 dB | CI | model |
 | Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
 | Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117.4 uV (ff_cold), 90.8 to 117.4 uV | CI | missed at three corners, extracted |
 
 The test tones are 0.795 FS at 27, 153 and 297 degrees. In the CI run the
-circuit's codes were 450/359, 78/359 and 359/78 at tt and ss_cold, the ideal
-codes of the held samples, 450/358, 78/359 and 358/78 at ss_hot, and 451/359,
-77/360 and 359/77 at ff_cold; the ideal codes keep at least 10.9 mV from a tie
-(ff_cold). The conversions start with the common modes settled (design notes
-1.9): at the first sample u1 sits at 0.886 V, the summing nodes at 0.541 V and
-u2 at 0.846 V at tt. Offset and gain error, 3 sigma of 8 mismatch samples at
-tt on the extracted int1 in the CI run: -19.3 to +17.7 mV and -0.023 to
-+0.411 %.
+circuit's codes were 450/359, 78/359 and 359/78 at tt, ss_cold and ss_hot, the
+ideal codes of the held samples, and 451/359, 77/359 and 359/77 at ff_cold; the
+ideal codes keep at least 4.98 mV from a tie (ff_cold). Held samples are read
+when p1e falls (design notes 6.2). The conversions start with the common modes
+settled (design notes 1.9): at the first sample u1 sits at 0.886 V, the summing
+nodes at 0.541 V and u2 at 0.846 V at tt. Offset and gain error, 3 sigma of 8
+mismatch samples at tt on the extracted int1 in the CI run: -19.3 to +17.7 mV
+and -0.023 to +0.411 %. The model's residue-corrected estimates differ from the
+transistors' by 0.16 to 0.50 mV, where the ideal reference fed the same held
+samples differs by 0.08 to 1.71 mV (ff_cold).
 
 ## 2 Getting started
 
@@ -177,29 +179,33 @@ SNDR, through the offsets that the block runs read. Sign-off runs the model
 without the I/Q charge sharing that the hold bench reads; `make model-share`
 runs the record at typical with it (design notes 6.4).
 
-The sign-off run has a budget of 200 CPU minutes. The clean-clone CI run at
-6eb16c7 took 23.8 minutes on 8 cores and 155.9 CPU minutes over the three
-configurations, so the budget is met: tones 78.6, startup 19.2, int1_loop
-14.6, mismatch 11.1 and slow 9.4. The run at d29a89e, with two other ngspice
-runs on the machine, took 28.6 minutes and 167.9 CPU minutes and printed the
-same figures and codes, and the run at 6379e2d, whose changes since 6eb16c7
-are text only, 25.6 minutes and 168.8 CPU minutes: the CPU minutes of one
-design move by about a tenth from run to run on this machine. Three changes brought it there from 611 CPU minutes: a clock
-generator of 138 transistors instead of 370 (design notes 1.6); `set xtrtol=7`
-in the tones and slow decks, since ngspice lowers its truncation tolerance
-sevenfold in any deck with XSPICE devices (1.10); and the merged netlist of the
-drawn int1, which ngspice evaluates in about two thirds of the time of Magic's
-finger-by-finger netlist (5.6). The int1 hold bench takes 34 CPU minutes at
-typical on the merged netlist and runs outside CI by `make hold` (signoff/outside/hold.toml); it
-stays on the pending list.
+The sign-off run has a budget of 200 CPU minutes, and it is not met. The
+clean-clone CI run at 0d4e22b took 36.5 minutes on 8 cores and 239.9 CPU
+minutes over the three configurations: tones 113.6 (its three transients and
+its own parameter runs), startup 23.5, int1_loop 16.7, model 15.2, mismatch
+14.8, slow 13.0 and the model fault's rerun 11.4. The last landing's run at
+9699ea7 took 189.2 CPU minutes; the model bench, the tones bench's parameter
+runs and the model fault add about 40, as planned, and none of the cuts
+measured on today's benches kept its figures (design notes 1.13). On two
+cores the run would take about two hours, so the budget stands on the pending
+list. Earlier changes brought the run from 611 CPU minutes to 189: a clock
+generator of 138 transistors instead of 370 (design notes 1.6); `set
+xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
+tolerance sevenfold in any deck with XSPICE devices (1.10); and the merged
+netlist of the drawn int1, which ngspice evaluates in about two thirds of the
+time of Magic's finger-by-finger netlist (5.6). The CPU minutes of one design
+move by about a tenth from run to run on this machine. The int1 hold bench
+takes 34 CPU minutes at typical on the merged netlist and runs outside CI by
+`make hold` (signoff/outside/hold.toml); it stays on the pending list.
 
 `make crossed` runs each block's shortest bench at the thirteen crossings of
 process, supply, temperature and passives that the four locked corners leave
-out, and `make tone-scan` lists the test tones with the largest decision margin
-under held-sample errors. Neither runs in CI. `make layout-png` redraws the
+out, `make tone-scan` lists the test tones with the largest decision margin
+under held-sample errors, and `make model-share` runs the model record with
+int1's I/Q charge sharing. None of them runs in CI. `make layout-png` redraws the
 picture of int1 in doc/.
 
-What is not built yet stands in `signoff/pending` with its reason: the
-real-number model and the rows that use it, the logic bench and flow, the
-datasheet and two of the four planted faults. The pending list also holds the
-int1 hold drift and the one crossed-corner case that are not yet met.
+What is not built yet stands in `signoff/pending` with its reason: the logic
+bench and flow, the datasheet and the logic fault. The pending list also holds
+what is built and not yet met: the model's fine agreement at ff_cold, the int1
+hold drift, the one crossed-corner case and the CPU budget.
