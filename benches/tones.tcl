@@ -169,7 +169,14 @@ proc sine_phase {degrees} {
     return [expr {fmod(fmod($phase, 360.0) + 360.0, 360.0)}]
 }
 
+# The transients run at most runs_at_once together, and the model's parameter
+# runs follow them, so that the bench keeps no more runs going than its share
+# of the cores (design notes, 1.13).
+if {[catch {model_params::runs_at_once} limit]} {
+    fail $limit
+}
 set runs {}
+set started {}
 set index 0
 foreach degrees $tones {
     set run [file join $dir tone$index]
@@ -177,13 +184,20 @@ foreach degrees $tones {
     write_deck [file join $run tone.sp] "tone $degrees deg, fast mode" \
         "fast=1 amp=$amplitude phase=[sine_phase $degrees] release=$release" \
         [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join [concat $saved $cm_nodes]]"]
-    set pipe [start_run $run tone.sp]
-    lappend runs $degrees $run $pipe
+    if {[llength $started] >= 3 * $limit} {
+        finish_run {*}[lrange $started 1 2] "[lindex $started 0] deg"
+        set started [lrange $started 3 end]
+    }
+    lappend started $degrees $run [start_run $run tone.sp]
+    lappend runs $degrees $run
     incr index
+}
+foreach {degrees run pipe} $started {
+    finish_run $run $pipe "$degrees deg"
 }
 
 # ------------------------------------------------------------------------------
-# Model parameters from this corner's block runs, beside the transients
+# Model parameters from this corner's block runs
 # ------------------------------------------------------------------------------
 set params_folder [file join $dir params]
 if {[catch {model_params::run $params_folder} message]} {
@@ -194,10 +208,7 @@ if {[catch {model_params::run $params_folder} message]} {
 # Results
 # ------------------------------------------------------------------------------
 set results {}
-foreach {degrees run pipe} $runs {
-    finish_run $run $pipe "$degrees deg"
-}
-foreach {degrees run pipe} $runs {
+foreach {degrees run} $runs {
     set emf [list measure::sine_emf $amplitude $frequency [sine_phase $degrees]]
     if {[catch {
         set result [measure::from_run $run $saved [expr {$env(SIGNOFF_VDD) / 2.0}] $m $emf $pairs]

@@ -500,6 +500,17 @@ about as much as the split above when only the step limit changes from 0.5 to
 0.45 ns (gains by up to 4e-4, offsets by 20 to 25 uV, couplings by 4 to 5 %),
 so a cut of that deck can be judged only against that spread.
 
+The same deck costs more CPU in the sign-off run than alone. A fast-mode tone
+at tt took 308 CPU s in a `signoff sim` run with its two sibling tones beside
+it, and 404 s in the clean-clone CI run at 0d4e22b, where the tones bench of
+each corner kept three transients and two parameter decks going at once.
+Sign-off counts a command bench as one job on one core and starts as many jobs
+as there are cores, so the machine ran about three times as many ngspice
+processes as it has cores, and each of them ran slower for the cache and
+memory that the others took. The tones bench and the model's parameter runs
+now keep at most one ngspice run going for every four cores (two on eight,
+one on two), and the parameter runs follow the transients.
+
 2 Integrators
 =============
 

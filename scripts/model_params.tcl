@@ -765,6 +765,17 @@ proc model_params::cpu_seconds {folder} {
 # ------------------------------------------------------------------------------
 # All parameters of one corner
 # ------------------------------------------------------------------------------
+# ngspice runs that one bench keeps going at once: one for every four cores.
+# Sign-off counts each bench as one job on one core, so a bench that starts
+# more runs than that only slows every run on the machine and adds to its CPU
+# time (design notes, 1.13).
+proc model_params::runs_at_once {} {
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "nproc gives no core count"
+    }
+    return [expr {max(1, $cores / 4)}]
+}
+
 proc model_params::run {folder} {
     global env
     variable unit_figures
@@ -780,19 +791,30 @@ proc model_params::run {folder} {
     set cells [read_netlist $env(SIGNOFF_NETLIST)]
 
     # The clocked run is the long one, and the other two take turns beside it
+    # where two runs may go at once
     set clocked [file join $folder clocked]
-    set pipe [start_deck model_clocked $clocked]
     set static [file join $folder static]
     set comp [file join $folder comp]
+    if {[runs_at_once] < 2} {
+        finish_deck model_clocked $clocked [start_deck model_clocked $clocked]
+    }
+    set pipe ""
+    if {[runs_at_once] >= 2} {
+        set pipe [start_deck model_clocked $clocked]
+    }
     if {[catch {
         set static_figures [finish_deck model_static $static [start_deck model_static $static]]
         set comp_figures [finish_deck model_comp $comp [start_deck model_comp $comp]]
     } message]} {
-        catch {exec kill {*}[pid $pipe]}
-        catch {close $pipe}
+        if {$pipe ne ""} {
+            catch {exec kill {*}[pid $pipe]}
+            catch {close $pipe}
+        }
         error $message
     }
-    finish_deck model_clocked $clocked $pipe
+    if {$pipe ne ""} {
+        finish_deck model_clocked $clocked $pipe
+    }
 
     # Capacitor ratios from the netlist, MIM units from the static run
     set units [dict create]
