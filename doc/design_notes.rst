@@ -509,7 +509,12 @@ as there are cores, so the machine ran about three times as many ngspice
 processes as it has cores, and each of them ran slower for the cache and
 memory that the others took. The tones bench and the model's parameter runs
 now keep at most one ngspice run going for every four cores (two on eight,
-one on two), and the parameter runs follow the transients.
+one on two), and the parameter runs follow the transients. The next
+clean-clone CI run, at 08bcc9a, gave the same figures in 220.8 CPU minutes
+against 239.9 (tones 101.1 against 113.6, startup 19.9 against 23.5), and in
+46.3 minutes against 36.5 on 8 cores, since the tones of a corner no longer
+run side by side. The budget of 200 is still missed, and it stands in the
+pending list.
 
 2 Integrators
 =============

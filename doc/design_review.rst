@@ -262,7 +262,10 @@ list of the sign-off configuration.
      - CI prints the CPU minutes of each bench and of each configuration, and
        their sum against the budget of 200. The clean-clone CI run at
        0d4e22b took 239.9 CPU minutes (tones 113.6, model 15.2, model fault
-       11.4), so the budget is missed and stands in the pending list.
+       11.4). With the tones bench and the parameter runs held to one ngspice
+       run for every four cores, the run at 08bcc9a took 220.8 CPU minutes
+       and 46.3 minutes on 8 cores, so the budget is missed and stands in
+       the pending list.
    * - R12
      - The SNDR row counts the DC bin, and the model had no offset of the
        integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
@@ -275,7 +278,7 @@ list of the sign-off configuration.
        param_reset_i, param_reset_q); spectrum test of a -3 dBFS tone with
        0.43 mV on one channel (62.39 dB). In the CI run at 0d4e22b the
        offsets read -0.12 to +0.20 mV and the model's SNDR 60.26 to
-       61.45 dB.
+       61.45 dB, the same at 08bcc9a.
    * - R13
      - The int1 hold drift (design review L2) stays missed at 4.56 mV against
        0.077 mV, and its effect on the product's figures was not measured.
@@ -302,7 +305,7 @@ list of the sign-off configuration.
        channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
      - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
        4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
-       The fault was caught in the CI run at 0d4e22b.
+       The fault was caught in the CI runs at 0d4e22b and 08bcc9a.
    * - R17
      - On the plan's own figures the sign-off run would take about 230 CPU
        minutes.

@@ -35,7 +35,7 @@ schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. The
 SNDR and image-rejection rows come from the real-number model in model/, whose
 parameters are taken at each corner from block runs on the same netlists
-(section 5). Each figure names its run: the clean-clone CI run at commit 0d4e22b
+(section 5). Each figure names its run: the clean-clone CI run at commit 08bcc9a
 (CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
 (sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
 or `make model-share`.
@@ -89,7 +89,7 @@ make test     # the product code's tests
 typical corner and prints, for each tone, the I and Q codes of the circuit next
 to the ideal incremental modulator fed the samples that the circuit held, and
 the real-number model's codes and fine estimates on the same samples. It takes
-about 6 minutes on six cores.
+about 15 minutes, with one ngspice run going for every four cores.
 
 `signoff` is the project's sign-off tool and the project needs it. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints the pending
@@ -180,15 +180,17 @@ without the I/Q charge sharing that the hold bench reads; `make model-share`
 runs the record at typical with it (design notes 6.4).
 
 The sign-off run has a budget of 200 CPU minutes, and it is not met. The
-clean-clone CI run at 0d4e22b took 36.5 minutes on 8 cores and 239.9 CPU
-minutes over the three configurations: tones 113.6 (its three transients and
-its own parameter runs), startup 23.5, int1_loop 16.7, model 15.2, mismatch
-14.8, slow 13.0 and the model fault's rerun 11.4. The last landing's run at
-9699ea7 took 189.2 CPU minutes; the model bench, the tones bench's parameter
-runs and the model fault add about 40, as planned, and none of the cuts
-measured on today's benches kept its figures (design notes 1.13). On two
-cores the run would take about two hours, so the budget stands on the pending
-list. Earlier changes brought the run from 611 CPU minutes to 189: a clock
+clean-clone CI run at 08bcc9a took 46.3 minutes on 8 cores and 220.8 CPU
+minutes over the three configurations: tones 101.1 (its three transients and
+its own parameter runs), startup 19.9, int1_loop 16.1, mismatch 15.0, model
+14.9, slow 13.3 and the model fault's rerun 11.1. The last landing's run at
+9699ea7 took 189.2 CPU minutes, and the model bench, the tones bench's
+parameter runs and the model fault add about 40, as planned. None of the cuts
+measured on today's benches kept its figures (design notes 1.13). The tones
+bench and the model's parameter runs keep one ngspice run going for every four
+cores: the run before that change, at 0d4e22b, took 239.9 CPU minutes and
+36.5 minutes with the same figures. The budget stands on the pending list.
+Earlier changes brought the run from 611 CPU minutes to 189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
 tolerance sevenfold in any deck with XSPICE devices (1.10); and the merged
