@@ -17,24 +17,17 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
 set root [file normalize [pwd]]
 set dir [file normalize $env(SIGNOFF_DIR)]
 source [file join $root scripts noise.tcl]
+source [file join $root scripts corner_deck.tcl]
 
 # ------------------------------------------------------------------------------
 # Run one helper deck with the corner's header and cells
 # ------------------------------------------------------------------------------
 proc run_deck {name} {
     global env root dir
-    set source [file join $root benches $name.sp]
-    if {![file readable $source]} {
-        fail "missing $source"
-    }
-    set lines [split [read [set fd [open $source]]][close $fd] \n]
     set deck [file join $dir $name.sp]
-    set fd [open $deck w]
-    puts $fd [lindex $lines 0]
-    puts $fd ".include $env(SIGNOFF_HEADER)"
-    puts $fd ".include $env(SIGNOFF_NETLIST)"
-    puts $fd [join [lrange $lines 1 end] \n]
-    close $fd
+    if {[catch {corner_deck::write [file join $root benches $name.sp] $deck} message]} {
+        fail $message
+    }
 
     # The decks call scripts/cpu_time.tcl through $ROOT, as under a deck bench
     set env(ROOT) $root

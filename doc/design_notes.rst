@@ -1058,7 +1058,9 @@ fine difference fell to 0.37 mV on the same transients.
 6.3 Tone phase of the model record
 ----------------------------------
 
-With ideal parameters the slow-mode record of the specification reads
+With ideal parameters (tests/cases/model_ideal.txt, model runs through
+scripts/model.tcl outside sign-off) the slow-mode record of the specification
+reads
 62.04 to 62.97 dB SNDR over the phase of its first I sample (62.97 dB at 0,
 62.29 dB at 27 and 62.04 dB at 60 degrees), while image rejection stays at
 50.3 to 50.4 dB. The record uses 60 degrees, where the ideal loop is lowest.
@@ -1070,7 +1072,7 @@ The int1 hold bench reads about 2e-4 of the difference of the two CI pairs'
 states passing between them at each channel swap (5.7), and the hold rows stay
 missed. `make model-share` runs the model bench at tt once as sign-off runs it
 and once with that fraction in the model's share term. In the run at commit
-0b4e58f the slow-mode record read 61.13 dB SNDR and 50.44 dB image rejection
-without sharing and 61.04 and 50.31 dB with it, so the drift costs about
+0b4e58f the model's slow-mode record read 61.13 dB SNDR and 50.44 dB image
+rejection without sharing and 61.04 and 50.31 dB with it, so the drift costs about
 0.1 dB of either figure, far inside both limits. Sign-off runs the model
 without sharing.

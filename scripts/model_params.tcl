@@ -39,6 +39,7 @@ namespace eval model_params {
 
 source [file join $model_params::root scripts measure.tcl]
 source [file join $model_params::root scripts noise.tcl]
+source [file join $model_params::root scripts corner_deck.tcl]
 
 # ------------------------------------------------------------------------------
 # Numbers
@@ -715,22 +716,9 @@ proc model_params::clocked_terms {path vdd} {
 # Decks
 # ------------------------------------------------------------------------------
 proc model_params::write_deck {name folder} {
-    global env
     variable root
-    set source [file join $root benches $name.sp]
-    if {![file readable $source]} {
-        error "missing $source"
-    }
-    set lines [split [read [set fd [open $source]]][close $fd] \n]
     file mkdir $folder
-    set deck [file join $folder $name.sp]
-    set fd [open $deck w]
-    puts $fd [lindex $lines 0]
-    puts $fd ".include $env(SIGNOFF_HEADER)"
-    puts $fd ".include $env(SIGNOFF_NETLIST)"
-    puts $fd [join [lrange $lines 1 end] \n]
-    close $fd
-    return $deck
+    return [corner_deck::write [file join $root benches $name.sp] [file join $folder $name.sp]]
 }
 
 proc model_params::start_deck {name folder} {
