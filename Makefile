@@ -6,7 +6,8 @@ SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 LAYOUT  := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold model-share clean
+.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold model-share \
+        datasheet plots area clean
 
 all: netlist cosim layout merged
 
@@ -80,6 +81,38 @@ hold: all
 
 model-share: all
 	signoff sim signoff/outside/share.toml model_share --corner tt
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# The tables come from the values.csv of a whole sign-off run. Another run can
+# be named, e.g. make datasheet SIGNOFF_RUNS=/tmp/ci/build/signoff
+# DATASHEET_RUN="the clean-clone CI run at 08bcc9a".
+SIGNOFF_RUNS  ?= build/signoff
+DATASHEET_RUN ?= make signoff in build/ at $(shell git rev-parse --short HEAD)
+
+datasheet:
+	tclsh scripts/datasheet.tcl -run "$(DATASHEET_RUN)" -output doc/datasheet_tables.rst \
+		signoff/spoqi.toml $(SIGNOFF_RUNS)/spoqi/spec/values.csv \
+		signoff/int1.toml $(SIGNOFF_RUNS)/int1/spec/values.csv \
+		signoff/schematic.toml $(SIGNOFF_RUNS)/schematic/spec/values.csv
+
+# Runs int1_settle, int1_loop and model at typical first: about 5 CPU minutes
+# and 5 minutes on 8 cores, the model's block runs two at a time. Debian's
+# matplotlib serves Debian's own interpreter, which need not be the python3
+# first on PATH.
+PLOT_PYTHON := /usr/bin/python3
+
+plots: all
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || apt-get install -y python3-matplotlib
+	signoff sim signoff/spoqi.toml int1_settle --corner tt
+	signoff sim signoff/spoqi.toml int1_loop --corner tt
+	signoff sim signoff/spoqi.toml model --corner tt
+	$(PLOT_PYTHON) scripts/plots.py build/signoff doc
+
+# Device area of every cell, scaled by int1's drawn area of 250 x 285 um
+area: netlist
+	tclsh scripts/device_area.tcl int1 71250 $(CELLS:%=build/xschem/%.spice)
 
 clean:
 	rm -rf build

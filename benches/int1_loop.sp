@@ -190,6 +190,12 @@ foreach setup 0 1
         meas ac phase find loop_ph at=ugf
         let margin = 180 + phase
         echo "$cmset phase $phase level $level $mode: gain $&gain dB, crossing $&ugf Hz, margin $&margin deg"
+        * Datasheet curves: clocked set-up, mid-scale output
+        if $setup = 1
+          if $level = 0
+            wrdata loop_{$mode}_phase{$phase}.txt loop_db loop_ph
+          end
+        end
         if $sgn < 0
           let gain_worst = min(gain_worst, gain)
           let pm_worst = min(pm_worst, margin)

@@ -96,6 +96,8 @@ Bsettle2 xint2.cmc 0   i='v(settle) * (v(xint2.cmc) - v(xint2.cmref) - (v(u2p) +
 set num_threads=1
 save clk outp outn sump sumn
 tran 0.2n 950n 0 0.5n
+* Datasheet waveform
+wrdata settle_wave.txt v(clk) v(outp) v(outn) v(sump) v(sumn)
 
 * ------------------------------------------------------------------------------
 * Settling of clock 7, band 0.1 % of the step

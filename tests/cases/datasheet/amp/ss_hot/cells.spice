@@ -1,0 +1,4 @@
+* The cells of bench amp
+* amp
+.subckt amp a b
+.ends

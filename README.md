@@ -73,6 +73,10 @@ and -0.023 to +0.411 %. The model's residue-corrected estimates differ from the
 transistors' by 0.16 to 0.50 mV, where the ideal reference fed the same held
 samples differs by 0.08 to 1.71 mV (ff_cold).
 
+The SPOQI datasheet in doc/datasheet.rst gives both speeds, the pins, the
+tables of every corner with their worst values, power, area, offset, noise and
+the plots (`make datasheet`, `make plots`).
+
 ## 2 Getting started
 
 The machine image carries ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with
