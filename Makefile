@@ -86,7 +86,7 @@ model-share: all
 # Datasheet
 # ------------------------------------------------------------------------------
 # The tables come from the values.csv of a whole sign-off run. Another run can
-# be named, e.g. make datasheet SIGNOFF_RUNS=/tmp/ci/build/signoff
+# be named, e.g. make datasheet SIGNOFF_RUNS=../clone/build/signoff
 # DATASHEET_RUN="the clean-clone CI run at 08bcc9a".
 SIGNOFF_RUNS  ?= build/signoff
 DATASHEET_RUN ?= make signoff in build/ at $(shell git rev-parse --short HEAD)
