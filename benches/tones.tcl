@@ -41,6 +41,10 @@ set first_clock [expr {int(ceil(($release - 10e-9) / 125e-9)) + 2}]
 set first_fall  [expr {$clock_fall + $first_clock * 125e-9}]
 set stop        [expr {10e-9 + ($first_clock + 2 * $m + 1) * 125e-9}]
 
+# Supply power over the conversion, clock 0 to its last clock
+set power_from  [expr {10e-9 + $first_clock * 125e-9}]
+set power_to    [expr {$power_from + 2 * $m * 125e-9}]
+
 # Cs plates inside sh, sampling side then summing side, p then n
 set plates {xmod.xsh.sample_p xmod.xsh.sample_n xmod.xsh.top_p xmod.xsh.top_n}
 
@@ -57,7 +61,7 @@ if {[catch {exec iverilog -g2012 -o $image \
 # Sampling instant at this corner
 # ------------------------------------------------------------------------------
 proc write_deck {path title params control} {
-    global env root image saved cm_nodes
+    global env root image saved cm_nodes supply_nodes
     set fd [open $path w]
     puts $fd "* $title"
     puts $fd ".include $env(SIGNOFF_HEADER)"
@@ -67,7 +71,7 @@ proc write_deck {path title params control} {
     puts $fd ".include [file join $root benches stimulus.spice]"
     puts $fd ".options klu"
     puts $fd ".model spoqi_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\]"
-    puts $fd ".save [join [concat $saved $cm_nodes]]"
+    puts $fd ".save [join [concat $saved $cm_nodes $supply_nodes]]"
     puts $fd ".control"
     puts $fd "set num_threads=1"
     # ngspice drops trtol to 1 in any deck with XSPICE devices; xtrtol gives
@@ -113,6 +117,7 @@ set cm_nodes {}
 foreach {label positive negative} $pairs {
     lappend cm_nodes $positive $negative
 }
+set supply_nodes {v(vdd) i(Vdd)}
 
 
 set align [file join $dir align]
@@ -183,7 +188,10 @@ foreach degrees $tones {
     file mkdir $run
     write_deck [file join $run tone.sp] "tone $degrees deg, fast mode" \
         "fast=1 amp=$amplitude phase=[sine_phase $degrees] release=$release" \
-        [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join [concat $saved $cm_nodes]]"]
+        [list "tran 0.1n $stop 0 2n" "wrdata wave.txt [join [concat $saved $cm_nodes]]" \
+            "let supply = -v(vdd) * i(Vdd)" \
+            "meas tran supply_w avg supply from=$power_from to=$power_to" \
+            "echo \"supply_w = \$&supply_w\""]
     if {[llength $started] >= 3 * $limit} {
         finish_run {*}[lrange $started 1 2] "[lindex $started 0] deg"
         set started [lrange $started 3 end]
@@ -219,6 +227,17 @@ foreach {degrees run} $runs {
     lappend results $result
 }
 puts [measure::figures $results]
+
+# Fast-mode supply power, the largest of the three conversions
+set power 0.0
+foreach {degrees run} $runs {
+    set log [read [set fd [open [file join $run ngspice.log]]]][close $fd]
+    if {![regexp -line {^supply_w = ([-+0-9.eE]+)$} $log -> watts] || ![string is double -strict $watts]} {
+        fail "$degrees deg: no supply power in ngspice.log"
+    }
+    set power [expr {max($power, 1e3 * $watts)}]
+}
+puts [format "fast_power_mw = %.4f" $power]
 
 # ------------------------------------------------------------------------------
 # Model fed the held samples

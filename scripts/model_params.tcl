@@ -753,15 +753,16 @@ proc model_params::cpu_seconds {folder} {
 # ------------------------------------------------------------------------------
 # All parameters of one corner
 # ------------------------------------------------------------------------------
-# ngspice runs that one bench keeps going at once: one for every four cores.
-# Sign-off counts each bench as one job on one core, so a bench that starts
-# more runs than that only slows every run on the machine and adds to its CPU
-# time (design notes, 1.13).
+# ngspice runs that one bench keeps going at once: one for every eight cores.
+# Sign-off counts each bench as one job on one core and starts a job for every
+# core, so a second run of the same bench puts more runs than cores on the
+# machine, and each of them then takes more CPU time for the same work
+# (design notes, 1.13).
 proc model_params::runs_at_once {} {
     if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
         error "nproc gives no core count"
     }
-    return [expr {max(1, $cores / 4)}]
+    return [expr {max(1, $cores / 8)}]
 }
 
 proc model_params::run {folder} {
