@@ -516,6 +516,38 @@ against 239.9 (tones 101.1 against 113.6, startup 19.9 against 23.5), and in
 run side by side. The budget of 200 is still missed, and it stands in the
 pending list.
 
+The run at 08bcc9a still had more ngspice runs than cores while the four
+tones benches kept two runs each beside the other jobs. The cost of sharing
+the machine was measured on the sampling-instant deck of the tones bench at
+tt (0.8 us of the whole modulator, the same deck each time, each run pinned
+to its own core with taskset), with up to two other project runs on the
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Runs at once
+     - ngspice CPU s of each run
+   * - one
+     - 21.9
+   * - two
+     - 27.1 to 29.5
+   * - four
+     - 27.4 to 29.5
+   * - eight
+     - 28.9 to 34.3
+   * - CI run at 08bcc9a
+     - 41.8
+
+A fast-mode tone at ff_cold took 376.8 CPU s alone and 376.0, 545.9 and
+712.2 s in that CI run, for the same 18,104 to 18,375 time points. The tones
+bench and the model's parameter runs now keep one ngspice run going for every
+eight cores, so one on this machine, and the machine holds about as many runs
+as cores. `signoff sim signoff/spoqi.toml tones --corner tt` then took 13.5
+CPU minutes and 13.5 minutes of wall time, against 22.3 CPU minutes at tt in
+the CI run at 08bcc9a, with every figure and code unchanged.
+
 2 Integrators
 =============
 
@@ -1040,6 +1072,16 @@ converting a tone. The cause is not found. The fit itself moves with the
 step limit of its deck (1.13): at tt a limit of 0.45 ns in place of 0.5 ns
 took the replayed figure from 0.29 to 0.32 mV, so the figures above carry a
 few hundredths of a millivolt of that.
+
+Replays at ff_cold on the transients of the CI run at 08bcc9a (scratch
+scripts, nothing kept) bound what each term is worth. With the model's offsets
+moved by -0.33 mV on I and +0.21 mV on Q the figure reads 0.297 mV, and with
+the charge-sharing fraction of the hold bench (share = 2e-4, 6.4) 0.447 mV.
+Scaling int2's ratios by 0.98 to 1.015 gives 0.450 to 0.539 mV, although
+int2's steps in the clocked run at ff_cold exceed those of the netlist's ratio
+by 1 to 2 % of u1 on four of the six large steps and by 0.2 % on the other
+two. None of these has a block run of its own at each corner, so none is
+taken.
 
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------

@@ -20,8 +20,7 @@ The drawn and extracted first integrator was reviewed from the clean-clone CI
 run at 9699ea7, which added cases R11 to R14. The plan for the real-number
 model, the logic's benches and the datasheet was then read against those
 findings and the project as it stood, with figures worked by hand, which added
-cases R15 to R19. R15 concerns the logic bench, which is not built yet, and
-stands in the pending list with it.
+cases R15 to R19.
 
 2 Findings
 ==========
@@ -294,7 +293,24 @@ list of the sign-off configuration.
        100 mV for three cycles, while settling is met.
      - minor
      - No change. The datasheet's settling plot shows both common modes.
-     - The datasheet is not written yet and stands in the pending list.
+     - The datasheet's int1 settling plot (section 8.2, `make plots` at tt on
+       the extracted int1): the output common mode runs from 0.740 to
+       0.975 V and the summing-node common mode from 0.394 to 0.689 V in
+       phase 1, while the differential step settles in 30.68 ns.
+   * - R15
+     - The model follows spoqi_seq's own controls, so a logic bench that
+       compares the logic with the model compares it with itself. With the
+       swap one clock late, 0.795 FS at 27 deg gives code_q 169 against 359
+       in fast mode, and the model's bits decimate to the same 169.
+     - serious
+     - The logic bench holds its own reference of the sequencing rules
+       (swap, select, first, reset, the reset pair after rst_n, mode at the
+       boundary) with its own decimator, and checks every code against the
+       ideal code of the samples fed to the model.
+     - logic bench and the planted logic fault (swap one clock late). With
+       the fault the bench read 452 failures (443 control checks and 9 ideal
+       codes, fast conversion 0 reading code_q 169 against 359), and 0
+       without it (sim).
    * - R16
      - int1 runs from its extracted netlist, so a model fault patched into
        int1's schematic changes nothing that runs.
