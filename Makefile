@@ -6,7 +6,7 @@ SOURCES := $(wildcard xschem/*.sch xschem/*.sym) xschemrc scripts/netlist.tcl
 LAYOUT  := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim layout merged layout-png test tones signoff tone-scan crossed hold model-share clean
+.PHONY: all netlist cosim flow layout merged layout-png test tones signoff tone-scan crossed hold model-share clean
 
 all: netlist cosim layout merged
 
@@ -52,6 +52,12 @@ cosim: build/cosim/spoqi_cosim
 
 build/cosim/spoqi_cosim: rtl/spoqi_seq.sv benches/spoqi_cosim.sv scripts/cosim.tcl
 	tclsh scripts/cosim.tcl
+
+# ------------------------------------------------------------------------------
+# Sequencer through the OpenROAD flow, into build/flow
+# ------------------------------------------------------------------------------
+flow:
+	tclsh flow/flow.tcl
 
 # ------------------------------------------------------------------------------
 # Tests, main transient and sign-off

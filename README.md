@@ -58,7 +58,8 @@ or `make model-share`.
 | Model codes against transistor codes, fast mode, three tones | at most 2 LSB | 0 LSB (all four corners) | CI | met, model against extracted |
 | Model's residue-corrected estimate against the transistors' (own row) | at most 0.5 mV | 0.5015 mV (ff_cold); 0.16 to 0.31 mV at the other corners | CI | missed at ff_cold, pending (design notes 6.1) |
 | Model, fast mode, same kind of record: SNDR and image rejection (no row) | none | 49.20 to 49.90 dB and 44.23 to 44.48 dB | CI | model |
-| Logic bench, reset test, routing and slack | 0, 0, 0, 0 ns | not measured | | pending: not built |
+| Logic bench and reset test | 0, 0 | not measured | | pending: not built |
+| Sequencer through the OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0; 34.958 ns (slow); 0.225 ns (fast) | sim | met, routed |
 | Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117.4 uV (ff_cold), 90.8 to 117.4 uV | CI | missed at three corners, extracted |
 
 The test tones are 0.795 FS at 27, 153 and 297 degrees. In the CI run the
@@ -76,7 +77,8 @@ samples differs by 0.08 to 1.71 mV (ff_cold).
 ## 2 Getting started
 
 The machine image carries ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys with
-read_slang, the SKY130 kit under `$PDK_ROOT` and `signoff`. The spectrum
+read_slang, the SKY130 kit under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, and `signoff`. The spectrum
 script needs Python 3 with numpy (Debian's python3-numpy, which `.ci/run`
 installs). Two commands do all the rest on a fresh machine:
 
@@ -107,6 +109,7 @@ The sources are arranged as follows.
 | `layout/` | Magic Tcl layout of int1: OTA, CI array, switch gates, CMFB, the procedures that the gate and CMFB rows share, and the top cell |
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
+| `flow/` | the sequencer's OpenROAD flow: settings, SDC, repair after the clock tree, timing of the routed result at each corner |
 | `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
 | `model/` | real-number SystemVerilog model of the analog path and its top with the unchanged sequencer, with its description |
 | `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference and its residue-corrected estimate, the held-sample measurement, noise arithmetic, the model's parameter runs and its Icarus runner, the model-against-transistor comparison, SNDR and image rejection of a complex record (spectrum.py, numpy), the tone scan, CPU time of each run |
@@ -179,6 +182,27 @@ SNDR, through the offsets that the block runs read. Sign-off runs the model
 without the I/Q charge sharing that the hold bench reads; `make model-share`
 runs the record at typical with it (design notes 6.4).
 
+The flow bench takes the sequencer, unchanged, through the kit's stock OpenROAD
+flow (flow/flow.tcl, or `make flow` into build/flow). It synthesises with the
+slang front end and places and routes on sky130hd at 30 % utilisation, on one
+core with a fixed seed. The flow repairs timing at the slow and fast Liberty
+corners together (ss at -40 C and 1.6 V, ff at -40 C and 1.95 V), once the
+clock tree is built. The routed result is then extracted and timed in OpenSTA
+with each corner's Liberty alone and the SDC's 5 % derate, and the bench prints
+the detailed router's final violation count and the worst setup and hold slack
+of the two corners. In `signoff sim signoff/spoqi.toml flow --corner tt` it
+took 4.6 CPU minutes (279 s), most of them in the router's pin access, which
+global and detailed routing each run. The SDC follows the timing of the SPOQI
+architecture, section 3, as listed below.
+
+| Port | Constraint |
+|---|---|
+| clk | 125 ns |
+| bit_in | arrives 0 to 20 ns after the CLK fall, sampled on the CLK rise |
+| sel_d, swap_d, rst_d, first_d | leave on the CLK fall, due 10 ns before the CLK rise |
+| code_i, code_q, valid | due 10 ns before the next CLK rise |
+| rst_n, mode | held by the bench, so at most 125 ns to any register and no hold check |
+
 The sign-off run has a budget of 200 CPU minutes, and it is not met. The
 clean-clone CI run at 08bcc9a took 46.3 minutes on 8 cores and 220.8 CPU
 minutes over the three configurations: tones 101.1 (its three transients and
@@ -208,6 +232,6 @@ int1's I/Q charge sharing. None of them runs in CI. `make layout-png` redraws th
 picture of int1 in doc/.
 
 What is not built yet stands in `signoff/pending` with its reason: the logic
-bench and flow, the datasheet and the logic fault. The pending list also holds
+bench, the datasheet and the logic fault. The pending list also holds
 what is built and not yet met: the model's fine agreement at ff_cold, the int1
 hold drift, the one crossed-corner case and the CPU budget.
