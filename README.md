@@ -114,14 +114,14 @@ The sources are arranged as follows.
 | `spice/modulator.spice` | the modulator top: six cells and the sequencer in d_cosim |
 | `rtl/spoqi_seq.sv` | sequencer: clock schedule, swap pattern, reset and preset, decimators |
 | `flow/` | the sequencer's OpenROAD flow: settings, SDC, repair after the clock tree, timing of the routed result at each corner |
-| `benches/` | ngspice benches, their Tcl post-processing and the d_cosim wrapper |
+| `benches/` | ngspice benches, their Tcl post-processing, the d_cosim wrapper, the logic bench and reset test in Icarus |
 | `model/` | real-number SystemVerilog model of the analog path and its top with the unchanged sequencer, with its description |
-| `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference and its residue-corrected estimate, the held-sample measurement, noise arithmetic, the model's parameter runs and its Icarus runner, the model-against-transistor comparison, SNDR and image rejection of a complex record (spectrum.py, numpy), the tone scan, CPU time of each run |
+| `scripts/` | netlisting, the merge of the drawn int1's parallel fingers, the ideal reference and its residue-corrected estimate, the held-sample measurement, noise arithmetic, the model's parameter runs and its Icarus runner, the model-against-transistor comparison, SNDR and image rejection of a complex record (spectrum.py, numpy), the tone scan, CPU time of each run, the logic bench's compile and run, the datasheet tables from a run's values, the plots (plots.py) and the device-area estimates |
 | `signoff/` | sign-off configurations (modulator, drawn first integrator, bias headroom on the schematics), the locked limits and the pending list |
 | `signoff/crossed/` | crossed corners of process, supply, temperature and passives, run outside CI by `make crossed` |
 | `signoff/outside/` | the int1 hold bench and its rows (`make hold`), and the model record with int1's I/Q charge sharing (`make model-share`), run outside CI |
 | `tests/` | tests of the product code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the picture of the drawn int1 (`make layout-png`) |
+| `doc/` | datasheet with its generated tables and plots, design review, design notes and the picture of the drawn int1 (`make layout-png`) |
 
 ## 4 Interface
 
@@ -186,6 +186,20 @@ SNDR, through the offsets that the block runs read. Sign-off runs the model
 without the I/Q charge sharing that the hold bench reads; `make model-share`
 runs the record at typical with it (design notes 6.4).
 
+The logic bench runs spoqi_seq, unchanged, with the model on ideal block values
+in Icarus (benches/logic_tb.sv). It converts held I and Q samples in both
+modes, changes the mode pin in the middle of a conversion twice, and pulls
+rst_n low in the middle of a slow and of a fast conversion. A reference
+written from the sequencing rules of the SPOQI architecture, section 3, with
+its own decimator, checks the four controls on every clock, checks valid and
+both codes against the decimation of the sampled bits, and checks every code
+against the ideal code of the samples fed to the model, so a slip in the
+sequence fails even where the model would follow it (design review R15). The
+reset test (benches/logic_reset_tb.sv) starts spoqi_seq with rst_n low and its
+inputs unknown, and counts every output bit that is unknown or floating from
+reset to the end of the first conversion, in each mode. The third planted fault
+moves the swap pattern one clock late and is caught by the logic bench.
+
 The flow bench takes the sequencer, unchanged, through the kit's stock OpenROAD
 flow (flow/flow.tcl, or `make flow` into build/flow). It synthesises with the
 slang front end and places and routes on sky130hd at 30 % utilisation, on one
@@ -235,7 +249,7 @@ under held-sample errors, and `make model-share` runs the model record with
 int1's I/Q charge sharing. None of them runs in CI. `make layout-png` redraws the
 picture of int1 in doc/.
 
-What is not built yet stands in `signoff/pending` with its reason: the logic
-bench, the datasheet and the logic fault. The pending list also holds
-what is built and not yet met: the model's fine agreement at ff_cold, the int1
-hold drift, the one crossed-corner case and the CPU budget.
+Every row of the specification is now built. The pending list in
+`signoff/pending` holds what is built and not yet met, each with its reason
+and best figure: the model's fine agreement at ff_cold, the int1 hold drift
+and the one crossed-corner case.
