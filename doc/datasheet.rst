@@ -128,12 +128,12 @@ Conversion time                    16 us                8 us
 Output rate, complex               62.5 kS/s            125 kS/s
 Levels N                           2080                 528
 LSB, 1.6 V / N                     0.769 mV             3.03 mV
-Supply power at tt                 0.996 mW             not yet run
+Supply power at tt                 0.996 mW             0.997 mW
 Model SNDR, worst corner           60.26 dB (ff_cold)   49.20 dB (ss_hot)
 Model image rejection, worst       50.19 dB (ff_cold)   44.23 dB (ff_cold)
 =================================  ===================  ===================
 
-The power and model figures come from the clean-clone CI run at 08bcc9a
+The power and model figures come from the clean-clone CI run at abe547b
 (section 5). The model records of both speeds hold the specification's
 -3 dBFS tone, 127 cycles in 1024 conversions, which is 7.75 kHz above 2 MHz in
 slow mode and 15.5 kHz in fast mode. Only the slow record is gated by a row.
@@ -154,7 +154,7 @@ Each figure names its run, using the names below.
 ===============  ==============================================================
 Name             Run
 ===============  ==============================================================
-CI               the clean-clone CI run at commit 08bcc9a (`make signoff` on
+CI               the clean-clone CI run at commit abe547b (`make signoff` on
                  the three configurations)
 sim              `signoff sim signoff/spoqi.toml BENCH --corner tt` of one bench
 make plots       the same at tt for int1_settle, int1_loop and model, then the
@@ -222,11 +222,12 @@ references is not included and reads 0.9 uW in the same run.
 Mode   Power at tt   Limit      Run                               Netlist
 =====  ============  =========  ================================  ======================
 slow   0.996 mW      max 2.5    CI, slow bench                    int1 extracted, merged
-fast   not yet run   none       tones bench figure fast_power_mw  int1 extracted, merged
+fast   0.997 mW      none       CI, tones bench, fast_power_mw    int1 extracted, merged
 =====  ============  =========  ================================  ======================
 
-The fast-mode figure is printed by the tones bench at each corner and gates no
-row. The generated tables of section 5.2 read it from the next CI run.
+The fast-mode figure is the largest of the tones bench's three conversions at
+each corner and gates no row. It reads 0.856 mW at ss_cold and 1.171 mW at
+ff_cold (section 5.2).
 
 6.2 Area
 --------
@@ -250,8 +251,11 @@ Total                    130,100           estimate
 ======  ===============  ================  ===================
 
 int1 is dominated by its MIM array, so the factor may overstate the cells of
-transistors alone (comp and clkgen). The sequencer's area will come from its
-OpenROAD flow, which is not built.
+transistors alone (comp and clkgen). The sequencer spoqi_seq is not part of the
+total. In the flow bench of the CI run it synthesised to 385 sky130hd cells of
+3,976 um2, and it was placed and routed in a die of 117 x 117 um
+(13,700 um2) at 30 % core utilisation, a size that the flow chose and that no
+floorplan of the product has fixed.
 
 7 Offset, gain error and noise
 ==============================
@@ -377,8 +381,8 @@ The picture is made from the drawn layout by `make layout-png`.
 9 Pending rows
 ==============
 
-The rows below are not met or not built, and each stands in the sign-off
-pending list with its best figure.
+Every row of the specification is built. The rows below are not met, and each
+stands in the sign-off pending list with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -392,15 +396,6 @@ pending list with its best figure.
      - Three attempts are recorded in the design notes, section 6.1. At
        ff_cold the forced-bit block run's offsets differ from the whole
        circuit's by -0.33 mV on I and +0.22 mV on Q, and the cause is not found.
-   * - logic_bench, logic_reset
-     - not yet run
-     - The self-checking logic bench and the Icarus reset test are not built.
-   * - flow_routing, flow_setup, flow_hold
-     - not yet run
-     - The OpenROAD flow of the sequencer is not built.
-   * - Logic fault
-     - not yet run
-     - The planted logic fault waits for the logic bench.
    * - int1 hold over 64 clocks (max 0.077 mV)
      - 4.56 mV (I) and 4.62 mV (Q) at tt, 8.13 and 7.84 mV with the levels
        exchanged (make hold)
@@ -411,10 +406,12 @@ pending list with its best figure.
    * - int1 loop gain at the crossed corners (min 60 dB)
      - 57.7 dB at ff, 85 C, 1.7 V, low passives (make crossed)
      - Longer output cascodes in OTA1 are the mend and are not made.
-   * - CPU budget of the sign-off run (200 CPU minutes)
-     - 220.8 CPU minutes (CI)
-     - No measured cut of today's benches kept its figures (design notes,
-       section 1.13).
+   * - CPU budget of the sign-off run (200 CPU minutes, 35 minutes on 8 cores)
+     - 240.6 CPU minutes and 58.5 minutes (CI)
+     - The host ran the same deck at half its earlier speed during the run,
+       and scaled to the earlier speed the run would take about 125 CPU
+       minutes. The tones benches run one deck at a time to save CPU time,
+       which makes the run longer (design notes, section 1.13).
    * - Input-referred noise (stretch, max 100 uV)
      - 117.4 uV at ff_cold (CI)
      - A stretch row gates nothing. The OTA's thermal noise, set by the

@@ -548,6 +548,21 @@ as cores. `signoff sim signoff/spoqi.toml tones --corner tt` then took 13.5
 CPU minutes and 13.5 minutes of wall time, against 22.3 CPU minutes at tt in
 the CI run at 08bcc9a, with every figure and code unchanged.
 
+The clean-clone CI run at abe547b, an hour later, gave every figure of the run
+at 08bcc9a again, but took 240.6 CPU minutes and 58.5 minutes. The
+sampling-instant deck took 42.2 CPU s in it, and 45.0 s alone on the idle
+machine after it, against 21.9 s in the morning, and a fast-mode tone at
+ff_cold took 701.3 and 618.1 s against 376.8 s alone in the morning. The host's
+speed thus halved within the hour, whatever the project's own load, and a
+single CI run cannot show whether a cut of a few per cent holds. `make
+signoff` now reruns the sampling-instant deck alone after the configurations
+and prints its CPU time with the total, so each run's CPU minutes can be read
+against the host's speed at the time. Scaled that way, the run at abe547b
+would have taken about 125 CPU minutes at the morning's speed. The tones
+benches, which now run their decks one after another, set the run's length:
+the bench at ff_cold ran alone for about the last 15 minutes of the spec check, and the
+35 minutes on 8 cores are not met.
+
 2 Integrators
 =============
 
@@ -695,7 +710,7 @@ now hold each sense node at its settled level through the operating point
 (1.9), and u2 reads 0.798 V at the first sample at ff_cold.
 
 2.14 Held state grows while the other channel runs
--------------------------------------------------
+--------------------------------------------------
 
 The first run of the int1 hold bench, on the circuit before the select fix of
 2.8, read drifts of +319 mV (I) and -318 mV (Q) over 64 clocks at ss_hot against
@@ -1075,8 +1090,11 @@ few hundredths of a millivolt of that.
 
 Replays at ff_cold on the transients of the CI run at 08bcc9a (scratch
 scripts, nothing kept) bound what each term is worth. With the model's offsets
-moved by -0.33 mV on I and +0.21 mV on Q the figure reads 0.297 mV, and with
-the charge-sharing fraction of the hold bench (share = 2e-4, 6.4) 0.447 mV.
+moved by -0.33 mV on I and +0.21 mV on Q the figure reads 0.297 mV. With
+the charge-sharing fraction of the hold bench (share = 2e-4, 6.4) it reads
+0.447 mV, but the same fraction takes the other corners from 0.309, 0.157 and
+0.196 mV to 0.278, 0.208 and 0.244 mV (tt, ss_cold, ss_hot), so the sharing
+alone does not explain the difference.
 Scaling int2's ratios by 0.98 to 1.015 gives 0.450 to 0.539 mV, although
 int2's steps in the clocked run at ff_cold exceed those of the netlist's ratio
 by 1 to 2 % of u1 on four of the six large steps and by 0.2 % on the other

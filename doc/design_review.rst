@@ -263,8 +263,12 @@ list of the sign-off configuration.
        0d4e22b took 239.9 CPU minutes (tones 113.6, model 15.2, model fault
        11.4). With the tones bench and the parameter runs held to one ngspice
        run for every four cores, the run at 08bcc9a took 220.8 CPU minutes
-       and 46.3 minutes on 8 cores, so the budget is missed and stands in
-       the pending list.
+       and 46.3 minutes on 8 cores. With one run at a time, and the logic
+       bench and flow added, the run at abe547b took 240.6 CPU minutes and
+       58.5 minutes, on a host that then ran the same deck at half its
+       morning's speed (design notes, 1.13). CI now prints that deck's CPU
+       time alone after the runs. The budget is missed and stands in the
+       pending list.
    * - R12
      - The SNDR row counts the DC bin, and the model had no offset of the
        integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
@@ -310,7 +314,8 @@ list of the sign-off configuration.
      - logic bench and the planted logic fault (swap one clock late). With
        the fault the bench read 452 failures (443 control checks and 9 ideal
        codes, fast conversion 0 reading code_q 169 against 359), and 0
-       without it (sim).
+       without it (sim). The clean-clone CI run at abe547b caught the fault
+       with the same 452 failures.
    * - R16
      - int1 runs from its extracted netlist, so a model fault patched into
        int1's schematic changes nothing that runs.
@@ -321,7 +326,8 @@ list of the sign-off configuration.
        channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
      - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
        4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
-       The fault was caught in the CI runs at 0d4e22b and 08bcc9a.
+       The fault was caught in the CI runs at 0d4e22b, 08bcc9a and abe547b
+       (32.29 dB at ss_hot in the last).
    * - R17
      - On the plan's own figures the sign-off run would take about 230 CPU
        minutes.

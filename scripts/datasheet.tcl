@@ -246,6 +246,15 @@ proc datasheet::netlist {folder bench corner} {
         error "no cells.spice for bench $bench at $corner in $folder, so its netlist is unknown"
     }
     set text [read [set fd [open $path]]][close $fd]
+
+    # The logic's benches hold no cell
+    if {![regexp -nocase -line {^\s*\.subckt\s} $text]} {
+        set logic {logic "RTL and model, Icarus" flow "RTL, routed on sky130hd"}
+        if {![dict exists $logic $bench]} {
+            error "bench $bench at $corner holds no cell in $path"
+        }
+        return [dict get $logic $bench]
+    }
     set extracted {}
     foreach {-> cell by} [regexp -all -inline -line {^\* (\w+), extracted by (.+)$} $text] {
         lappend extracted "$cell extracted[expr {$by eq "Magic" ? ", Magic" : ", merged"}]"

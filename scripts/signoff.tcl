@@ -120,6 +120,36 @@ foreach configuration $configurations {
 }
 puts [format "=== all configurations: %.1f CPU minutes (budget 200)" $total_cpu]
 
+# ------------------------------------------------------------------------------
+# Speed of the host after the runs
+# ------------------------------------------------------------------------------
+# The same deck alone has taken from 21.9 to 42.3 CPU s within one hour on this
+# machine, as other loads on the host come and go, so CPU minutes are printed
+# with the time of one fixed deck run alone: the tones bench's sampling-instant
+# deck at tt, as the run wrote it (design notes, 1.13).
+set reference [file join build signoff spoqi spec tones tt align align.sp]
+set speed [file join build speed]
+file delete -force $speed
+file mkdir $speed
+if {![file readable $reference]} {
+    puts stderr "signoff.tcl: no $reference, so the host's speed is not read"
+    set failed 1
+} elseif {[catch {
+    file copy $reference $speed
+    exec sh -c "cd '$speed' && exec ngspice -b align.sp > ngspice.log 2>&1 < /dev/null"
+    set text [read [set fd [open [file join $speed ngspice_cpu.txt]]]][close $fd]
+    if {![regexp -line {^ngspice_cpu_s = ([0-9.]+)$} $text -> seconds]} {
+        error "no CPU time in [file join $speed ngspice_cpu.txt]"
+    }
+    set seconds
+} seconds]} {
+    puts stderr "signoff.tcl: the reference deck failed: $seconds"
+    set failed 1
+} else {
+    puts [format "=== reference deck alone: %.1f CPU s (21.9 s at the fastest reading), so about %.0f CPU minutes at that speed" \
+        $seconds [expr {$total_cpu * 21.9 / $seconds}]]
+}
+
 puts "=== signoff/pending"
 if {[file readable signoff/pending]} {
     puts [string trimright [read [set fd [open signoff/pending]]][close $fd]]

@@ -35,7 +35,7 @@ schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. The
 SNDR and image-rejection rows come from the real-number model in model/, whose
 parameters are taken at each corner from block runs on the same netlists
-(section 5). Each figure names its run: the clean-clone CI run at commit 08bcc9a
+(section 5). Each figure names its run: the clean-clone CI run at commit abe547b
 (CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
 (sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
 or `make model-share`.
@@ -49,6 +49,7 @@ or `make model-share`.
 | Fast mode, three tones, code against the ideal | at most 4 LSB | 0 LSB (tt, ss_cold, ss_hot), 1 LSB (ff_cold) | CI | met, extracted |
 | Slow mode, one tone, code against the ideal | at most 4 LSB | 0 LSB (tt) | CI | met, extracted |
 | Supply power, slow mode | at most 2.5 mW | 0.996 mW (tt) | CI | met, extracted |
+| Supply power, fast mode (no row) | none | 0.997 mW (tt), 0.856 to 1.171 mW (ff_cold) | CI | extracted |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.46 mV (ss_cold) | CI | met, extracted |
 | Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
@@ -58,8 +59,8 @@ or `make model-share`.
 | Model codes against transistor codes, fast mode, three tones | at most 2 LSB | 0 LSB (all four corners) | CI | met, model against extracted |
 | Model's residue-corrected estimate against the transistors' (own row) | at most 0.5 mV | 0.5015 mV (ff_cold); 0.16 to 0.31 mV at the other corners | CI | missed at ff_cold, pending (design notes 6.1) |
 | Model, fast mode, same kind of record: SNDR and image rejection (no row) | none | 49.20 to 49.90 dB and 44.23 to 44.48 dB | CI | model |
-| Logic bench and reset test | 0, 0 | not measured | | pending: not built |
-| Sequencer through the OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, 0 ns, 0 ns | 0; 34.958 ns (slow); 0.225 ns (fast) | sim | met, routed |
+| Logic bench failures and unknown outputs after reset | 0, 0 | 0, 0 | CI | met, RTL and model in Icarus |
+| Sequencer through the OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5 % derate | 0, at least 0 ns, at least 0 ns | 0; 34.958 ns (slow); 0.225 ns (fast) | CI | met, routed on sky130hd |
 | Input-referred noise (stretch), estimate from .noise | at most 100 uV | 117.4 uV (ff_cold), 90.8 to 117.4 uV | CI | missed at three corners, extracted |
 
 The test tones are 0.795 FS at 27, 153 and 297 degrees. In the CI run the
@@ -76,7 +77,9 @@ samples differs by 0.08 to 1.71 mV (ff_cold).
 
 The SPOQI datasheet in doc/datasheet.rst gives both speeds, the pins, the
 tables of every corner with their worst values, power, area, offset, noise and
-the plots (`make datasheet`, `make plots`).
+the plots (`make datasheet`, `make plots`). Its tables are generated from the
+CI run's values by scripts/datasheet.tcl, so the two documents give the same
+figures.
 
 ## 2 Getting started
 
@@ -222,23 +225,29 @@ architecture, section 3, as listed below.
 | rst_n, mode | held by the bench, so at most 125 ns to any register and no hold check |
 
 The sign-off run has a budget of 200 CPU minutes, and it is not met. The
-clean-clone CI run at 08bcc9a took 46.3 minutes on 8 cores and 220.8 CPU
-minutes over the three configurations: tones 101.1 (its three transients and
-its own parameter runs), startup 19.9, int1_loop 16.1, mismatch 15.0, model
-14.9, slow 13.3 and the model fault's rerun 11.1. The last landing's run at
-9699ea7 took 189.2 CPU minutes, and the model bench, the tones bench's
-parameter runs and the model fault add about 40, as planned. None of the cuts
-measured on today's benches kept its figures (design notes 1.13). The tones
-bench and the model's parameter runs keep one ngspice run going for every four
-cores: the run before that change, at 0d4e22b, took 239.9 CPU minutes and
-36.5 minutes with the same figures. The budget stands on the pending list.
-Earlier changes brought the run from 611 CPU minutes to 189: a clock
+clean-clone CI run at abe547b took 58.5 minutes on 8 cores and 240.6 CPU
+minutes over the three configurations: tones 108.8 (its three transients and
+its own parameter runs), startup 22.1, int1_loop 16.6, mismatch 14.7, model
+14.1, the model fault's rerun 13.0, slow 13.0, and about 10 outside ngspice
+(the flow, Icarus and signoff itself). Its figures are those of the run at
+08bcc9a (220.8 CPU minutes, 46.3 minutes). The CPU time of one run depends on
+the host more than on the project: the tones bench's sampling-instant deck at
+tt took 21.9 CPU s alone at one time of the day and 42.2 to 45.0 s alone or in
+CI an hour later, on an idle machine as well (design notes 1.13). `make
+signoff` therefore runs that deck alone after the configurations and prints
+its CPU time beside the total. Scaled by that deck's 21.9 s against its
+42.2 s in the run, the run at abe547b would take about 125 CPU minutes at the
+fastest reading. The tones bench and the model's parameter
+runs keep one ngspice run going for every eight cores, since every run beside
+another costs more CPU time for the same work (design notes 1.13), and the
+serial tones bench at ff_cold now sets the run's length. The 35 minutes on
+8 cores are not met. Earlier changes brought the run from 611 CPU minutes to
+189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
 tolerance sevenfold in any deck with XSPICE devices (1.10); and the merged
 netlist of the drawn int1, which ngspice evaluates in about two thirds of the
-time of Magic's finger-by-finger netlist (5.6). The CPU minutes of one design
-move by about a tenth from run to run on this machine. The int1 hold bench
+time of Magic's finger-by-finger netlist (5.6). The int1 hold bench
 takes 34 CPU minutes at typical on the merged netlist and runs outside CI by
 `make hold` (signoff/outside/hold.toml); it stays on the pending list.
 
@@ -251,5 +260,5 @@ picture of int1 in doc/.
 
 Every row of the specification is now built. The pending list in
 `signoff/pending` holds what is built and not yet met, each with its reason
-and best figure: the model's fine agreement at ff_cold, the int1 hold drift
-and the one crossed-corner case.
+and best figure: the model's fine agreement at ff_cold, the int1 hold drift,
+the one crossed-corner case and the CPU budget with the 35-minute run.
