@@ -393,7 +393,7 @@ stands in the sign-off pending list with its best figure.
      - Reason
    * - model_fine_agreement (own row, max 0.5 mV)
      - 0.5015 mV at ff_cold (CI), 0.16 to 0.31 mV at the other corners
-     - Three attempts are recorded in the design notes, section 6.1. At
+     - Four attempts are recorded in the design notes, section 6.1. At
        ff_cold the forced-bit block run's offsets differ from the whole
        circuit's by -0.33 mV on I and +0.22 mV on Q, and the cause is not found.
    * - int1 hold over 64 clocks (max 0.077 mV)

@@ -1077,9 +1077,17 @@ attempts and what they read:
    * - 3. carry term; a DAC scale from the measured DAC step in place of the
        netlist's c1, tried and not kept
      - 0.5015 and 0.5011 mV at ff_cold (replay)
+   * - 4. the forced pattern of the clocked run two and six clocks longer,
+       with bits that keep the other channel's steps balanced, so that the
+       offsets rest on more equations (their variance factors fall from 0.17
+       and 0.30 to 0.11 and 0.13)
+     - 0.5343 and 0.5153 mV at ff_cold (replay), against 0.5015 mV for the
+       same scratch set-up with the pattern as it is; not kept
 
 A replay runs the tones bench's post-processing again on the transients of an
-earlier tones run with new parameters. At ff_cold the transistors' estimates
+earlier tones run with new parameters. The parameter runs of a replay must
+read sign-off's start-up file (SPICE_USERINIT_DIR), whose ngbehavior=hsa
+changes the OTA gains that the static deck reads at ff_cold by up to 17 %. At ff_cold the transistors' estimates
 less the model's fit an offset of -0.33 mV on I and +0.22 mV on Q, with gain
 and cross terms of 0.03 % or less: the offsets that the forced-bit block run
 reads at ff_cold (+0.20 and -0.12 mV) are not those of the whole circuit

@@ -343,11 +343,12 @@ list of the sign-off configuration.
        transistors, at most 0.5 mV. The ideal reference's figure is printed
        beside it.
      - tones at four corners (model_fine_error_mv, ideal_fine_error_mv).
-       In the CI run at 0d4e22b the model differed from the transistors by
-       0.16 to 0.31 mV at tt, ss_cold and ss_hot and by 0.5015 mV at ff_cold,
-       where the ideal differed by 1.71 mV. The row is missed at ff_cold after
-       three recorded attempts (design notes 6.1) and stands in the pending
-       list. model_error_lsb read 0 at all four corners.
+       In the CI runs at 0d4e22b, 08bcc9a and abe547b the model differed
+       from the transistors by 0.16 to 0.31 mV at tt, ss_cold and ss_hot and
+       by 0.5015 mV at ff_cold, where the ideal differed by 1.71 mV. The row
+       is missed at ff_cold after four recorded attempts (design notes 6.1)
+       and stands in the pending list. model_error_lsb read 0 at all four
+       corners.
    * - R19
      - $dist_normal works in integers, so a kT/C deviation written in volts
        rounds to zero.
