@@ -98,7 +98,17 @@ make test     # the product code's tests
 typical corner and prints, for each tone, the I and Q codes of the circuit next
 to the ideal incremental modulator fed the samples that the circuit held, and
 the real-number model's codes and fine estimates on the same samples. It takes
-about 15 minutes, with one ngspice run going for every four cores.
+about 15 minutes, with one ngspice run going at a time on up to 15 cores.
+
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make flow` | the sequencer through the OpenROAD flow into build/flow, with its violations and slack |
+| `make datasheet` | the datasheet's tables from a sign-off run's values (`SIGNOFF_RUNS`, `DATASHEET_RUN`) |
+| `make plots` | the datasheet's plots, after int1_settle, int1_loop and model at typical; installs Debian's python3-matplotlib if it is missing |
+| `make area` | the device-area estimates of the datasheet |
+| `make crossed`, `make hold`, `make model-share`, `make tone-scan` | the runs outside CI of section 5 |
 
 `signoff` is the project's sign-off tool and the project needs it. `make signoff`
 runs `signoff run` on every configuration in `signoff/` and prints the pending
