@@ -563,6 +563,11 @@ benches, which now run their decks one after another, set the run's length:
 the bench at ff_cold ran alone for about the last 15 minutes of the spec check, and the
 35 minutes on 8 cores are not met.
 
+The next clean-clone CI run, at 3e4c699, again gave every figure unchanged, in
+217.4 CPU minutes and 51.6 minutes. The sampling-instant deck took 49.3 CPU s
+within it and 26.3 s alone after it, so the host sped up towards its end, and
+the scaled figure of about 181 CPU minutes is a rough one.
+
 2 Integrators
 =============
 

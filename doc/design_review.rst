@@ -267,8 +267,9 @@ list of the sign-off configuration.
        bench and flow added, the run at abe547b took 240.6 CPU minutes and
        58.5 minutes, on a host that then ran the same deck at half its
        morning's speed (design notes, 1.13). CI now prints that deck's CPU
-       time alone after the runs. The budget is missed and stands in the
-       pending list.
+       time alone after the runs. The run at 3e4c699 took 217.4 CPU minutes
+       and 51.6 minutes, and the deck read 26.3 s after it. The budget is
+       missed and stands in the pending list.
    * - R12
      - The SNDR row counts the DC bin, and the model had no offset of the
        integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
@@ -314,8 +315,8 @@ list of the sign-off configuration.
      - logic bench and the planted logic fault (swap one clock late). With
        the fault the bench read 452 failures (443 control checks and 9 ideal
        codes, fast conversion 0 reading code_q 169 against 359), and 0
-       without it (sim). The clean-clone CI run at abe547b caught the fault
-       with the same 452 failures.
+       without it (sim). The clean-clone CI runs at abe547b and 3e4c699
+       caught the fault with the same 452 failures.
    * - R16
      - int1 runs from its extracted netlist, so a model fault patched into
        int1's schematic changes nothing that runs.
@@ -326,8 +327,8 @@ list of the sign-off configuration.
        channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
      - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
        4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
-       The fault was caught in the CI runs at 0d4e22b, 08bcc9a and abe547b
-       (32.29 dB at ss_hot in the last).
+       The fault was caught in the CI runs at 0d4e22b, 08bcc9a, abe547b and
+       3e4c699 (32.29 dB at ss_hot in the last two).
    * - R17
      - On the plan's own figures the sign-off run would take about 230 CPU
        minutes.
@@ -343,7 +344,7 @@ list of the sign-off configuration.
        transistors, at most 0.5 mV. The ideal reference's figure is printed
        beside it.
      - tones at four corners (model_fine_error_mv, ideal_fine_error_mv).
-       In the CI runs at 0d4e22b, 08bcc9a and abe547b the model differed
+       In the CI runs at 0d4e22b, 08bcc9a, abe547b and 3e4c699 the model differed
        from the transistors by 0.16 to 0.31 mV at tt, ss_cold and ss_hot and
        by 0.5015 mV at ff_cold, where the ideal differed by 1.71 mV. The row
        is missed at ff_cold after four recorded attempts (design notes 6.1)

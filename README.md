@@ -35,7 +35,7 @@ schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. The
 SNDR and image-rejection rows come from the real-number model in model/, whose
 parameters are taken at each corner from block runs on the same netlists
-(section 5). Each figure names its run: the clean-clone CI run at commit abe547b
+(section 5). Each figure names its run: the clean-clone CI run at commit 3e4c699
 (CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
 (sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
 or `make model-share`.
@@ -234,24 +234,26 @@ architecture, section 3, as listed below.
 | code_i, code_q, valid | due 10 ns before the next CLK rise |
 | rst_n, mode | held by the bench, so at most 125 ns to any register and no hold check |
 
-The sign-off run has a budget of 200 CPU minutes, and it is not met. The
-clean-clone CI run at abe547b took 58.5 minutes on 8 cores and 240.6 CPU
-minutes over the three configurations: tones 108.8 (its three transients and
-its own parameter runs), startup 22.1, int1_loop 16.6, mismatch 14.7, model
-14.1, the model fault's rerun 13.0, slow 13.0, and about 10 outside ngspice
-(the flow, Icarus and signoff itself). Its figures are those of the run at
-08bcc9a (220.8 CPU minutes, 46.3 minutes). The CPU time of one run depends on
-the host more than on the project: the tones bench's sampling-instant deck at
-tt took 21.9 CPU s alone at one time of the day and 42.2 to 45.0 s alone or in
-CI an hour later, on an idle machine as well (design notes 1.13). `make
-signoff` therefore runs that deck alone after the configurations and prints
-its CPU time beside the total. Scaled by that deck's 21.9 s against its
-42.2 s in the run, the run at abe547b would take about 125 CPU minutes at the
-fastest reading. The tones bench and the model's parameter
-runs keep one ngspice run going for every eight cores, since every run beside
+The sign-off run has a budget of 200 CPU minutes, and it is not met. The last
+clean-clone CI run, at 3e4c699, took 51.6 minutes on 8 cores and 217.4 CPU
+minutes over the three configurations: tones 96.7 (its three transients and
+its own parameter runs), startup 23.8, int1_loop 18.1, mismatch 12.3, model
+11.1, slow 11.0, the model fault's rerun 7.6, and about 9 outside ngspice (the
+flow, Icarus and signoff itself). The run before it, at abe547b, gave the same
+figures in 240.6 CPU minutes and 58.5 minutes, and the run at 08bcc9a, without
+the logic bench and flow, in 220.8 CPU minutes. The CPU time of one run
+depends on the host more than on the project: the tones bench's
+sampling-instant deck at tt took 21.9 CPU s alone at one time of the day and
+42.2 to 45.0 s alone or in CI an hour later, on an idle machine as well
+(design notes 1.13). `make signoff` therefore runs that deck alone after the
+configurations and prints its CPU time beside the total: 26.3 s after the run
+at 3e4c699, which scales that run to about 181 CPU minutes at the fastest
+reading. The deck took 49.3 s within that run, so the host was slower during
+most of it than at its end. The tones bench and the model's parameter runs
+keep one ngspice run going for every eight cores, since every run beside
 another costs more CPU time for the same work (design notes 1.13), and the
-serial tones bench at ff_cold now sets the run's length. The 35 minutes on
-8 cores are not met. Earlier changes brought the run from 611 CPU minutes to
+serial tones bench at ff_cold sets the run's length. The 35 minutes on 8
+cores are not met. Earlier changes brought the run from 611 CPU minutes to
 189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
