@@ -1114,8 +1114,8 @@ by 1 to 2 % of u1 on four of the six large steps and by 0.2 % on the other
 two. A term of the previous clock's decision, fitted on the six-clock longer
 pattern of attempt 4 (0.39 mV input-referred, which takes the carry term from
 -7.1e-4 to -1.9e-4 and the fit's residual from 37 to 29 uV), read 0.66 mV in
-the same replay with a scratch copy of the model. None of these has a block
-run of its own at each corner, so none is taken.
+the same replay with a scratch copy of the model. None of these meets the row
+at every corner from a block run of its own, so none is taken.
 
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------
