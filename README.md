@@ -273,4 +273,5 @@ picture of int1 in doc/.
 Every row of the specification is now built. The pending list in
 `signoff/pending` holds what is built and not yet met, each with its reason
 and best figure: the model's fine agreement at ff_cold, the int1 hold drift,
-the one crossed-corner case and the CPU budget with the 35-minute run.
+the one crossed-corner case, the CPU budget with the 35-minute run, and the
+stretch row of input-referred noise, which gates nothing.
