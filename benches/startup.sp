@@ -71,8 +71,11 @@ Cqb    qb     vss 10f
 Bcm1   cm1    0   V = (v(u1p) + v(u1n)) / 2
 Bcm2   cm2    0   V = (v(u2p) + v(u2n)) / 2
 
-* No KLU here: with it the supply ramp at ff_cold stopped at 1.3 ns on a
-* time step too small, while the default solver runs on
+* KLU: 23 to 25 % less CPU time than the default solver at each corner, with
+* the same figures and the common modes within 0.35 mV at every clock
+* (design notes, 1.14). An earlier netlist stopped at 1.3 ns on a time step
+* too small with it at ff_cold.
+.options klu
 
 .control
 set num_threads=1

@@ -174,14 +174,11 @@ proc sine_phase {degrees} {
     return [expr {fmod(fmod($phase, 360.0) + 360.0, 360.0)}]
 }
 
-# The transients run at most runs_at_once together, and the model's parameter
-# runs follow them, so that the bench keeps no more runs going than its share
-# of the cores (design notes, 1.13).
-if {[catch {model_params::runs_at_once} limit]} {
-    fail $limit
-}
+# The three transients and the model's three block runs at this corner go in
+# one queue: the first starts at once and the others while a core of the
+# machine is idle (scripts/runs.tcl, design notes 1.13).
 set runs {}
-set started {}
+set jobs {}
 set index 0
 foreach degrees $tones {
     set run [file join $dir tone$index]
@@ -192,23 +189,27 @@ foreach degrees $tones {
             "let supply = -v(vdd) * i(Vdd)" \
             "meas tran supply_w avg supply from=$power_from to=$power_to" \
             "echo \"supply_w = \$&supply_w\""]
-    if {[llength $started] >= 3 * $limit} {
-        finish_run {*}[lrange $started 1 2] "[lindex $started 0] deg"
-        set started [lrange $started 3 end]
-    }
-    lappend started $degrees $run [start_run $run tone.sp]
+    lappend jobs tone$index [list start_run $run tone.sp]
     lappend runs $degrees $run
     incr index
 }
-foreach {degrees run pipe} $started {
-    finish_run $run $pipe "$degrees deg"
+set params_folder [file join $dir params]
+lappend jobs {*}[model_params::decks $params_folder]
+if {[catch {runs::all $jobs} ended]} {
+    fail "runs: $ended"
+}
+
+# Every run has ended here
+set index 0
+foreach {degrees run} $runs {
+    finish_run $run [dict get $ended tone$index] "$degrees deg"
+    incr index
 }
 
 # ------------------------------------------------------------------------------
 # Model parameters from this corner's block runs
 # ------------------------------------------------------------------------------
-set params_folder [file join $dir params]
-if {[catch {model_params::run $params_folder} message]} {
+if {[catch {model_params::collect $params_folder $ended} message]} {
     fail "model parameters: $message"
 }
 

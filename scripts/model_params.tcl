@@ -40,6 +40,7 @@ namespace eval model_params {
 source [file join $model_params::root scripts measure.tcl]
 source [file join $model_params::root scripts noise.tcl]
 source [file join $model_params::root scripts corner_deck.tcl]
+source [file join $model_params::root scripts runs.tcl]
 
 # ------------------------------------------------------------------------------
 # Numbers
@@ -753,19 +754,25 @@ proc model_params::cpu_seconds {folder} {
 # ------------------------------------------------------------------------------
 # All parameters of one corner
 # ------------------------------------------------------------------------------
-# ngspice runs that one bench keeps going at once: one for every eight cores.
-# Sign-off counts each bench as one job on one core and starts a job for every
-# core, so a second run of the same bench puts more runs than cores on the
-# machine, and each of them then takes more CPU time for the same work
-# (design notes, 1.13).
-proc model_params::runs_at_once {} {
-    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-        error "nproc gives no core count"
+# The three block runs as label and script pairs for runs::all, the clocked
+# run first, since it is the long one
+proc model_params::decks {folder} {
+    set folder [file normalize $folder]
+    set jobs {}
+    foreach deck {clocked static comp} {
+        lappend jobs model_$deck [list model_params::start_deck model_$deck [file join $folder $deck]]
     }
-    return [expr {max(1, $cores / 8)}]
+    return $jobs
 }
 
+# Every block run of one corner, then its parameters
 proc model_params::run {folder} {
+    return [collect $folder [runs::all [decks $folder]]]
+}
+
+# The parameters from the ended runs of decks, label and pipe pairs as
+# runs::all returns them
+proc model_params::collect {folder ended} {
     global env
     variable unit_figures
     variable reference
@@ -779,30 +786,25 @@ proc model_params::run {folder} {
     set vdd [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set cells [read_netlist $env(SIGNOFF_NETLIST)]
 
-    # The clocked run is the long one, and the other two take turns beside it
-    # where two runs may go at once
     set clocked [file join $folder clocked]
     set static [file join $folder static]
     set comp [file join $folder comp]
-    if {[runs_at_once] < 2} {
-        finish_deck model_clocked $clocked [start_deck model_clocked $clocked]
-    }
-    set pipe ""
-    if {[runs_at_once] >= 2} {
-        set pipe [start_deck model_clocked $clocked]
-    }
-    if {[catch {
-        set static_figures [finish_deck model_static $static [start_deck model_static $static]]
-        set comp_figures [finish_deck model_comp $comp [start_deck model_comp $comp]]
-    } message]} {
-        if {$pipe ne ""} {
-            catch {exec kill {*}[pid $pipe]}
-            catch {close $pipe}
+    foreach deck {clocked static comp} {
+        if {![dict exists $ended model_$deck]} {
+            error "no model_$deck run"
         }
-        error $message
     }
-    if {$pipe ne ""} {
-        finish_deck model_clocked $clocked $pipe
+    # Every pipe is closed, also after the first failure
+    set failed ""
+    foreach deck {clocked static comp} {
+        if {[catch {
+            set ${deck}_figures [finish_deck model_$deck [set $deck] [dict get $ended model_$deck]]
+        } message] && $failed eq ""} {
+            set failed $message
+        }
+    }
+    if {$failed ne ""} {
+        error $failed
     }
 
     # Capacitor ratios from the netlist, MIM units from the static run
