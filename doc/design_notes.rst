@@ -143,11 +143,11 @@ reference run that was started alongside it.
      - u1 moved by up to 0.29 mV, not taken (see below)
 
 KLU gained less here than the 1.64 of the review's slow-mode run. It is kept in
-every transient deck but the start-up bench. There, with KLU, the supply ramp at
-ff_cold stopped at 1.3 ns on a time step too small and the other corners ran
-past 47 CPU minutes (clean-clone CI run), while the same ff_cold deck without KLU
-settled in 1.32 us with 26 settled clocks left in about 20 minutes. KLU stays
-out of the .noise decks.
+every transient deck, and since 1.14 in the start-up bench too. There, at the
+time, with KLU, the supply ramp at ff_cold stopped at 1.3 ns on a time step too
+small and the other corners ran past 47 CPU minutes (clean-clone CI run), while
+the same ff_cold deck without KLU settled in 1.32 us with 26 settled clocks
+left in about 20 minutes. KLU stays out of the .noise decks.
 
 About 90 % of the 620 time points of a clock fall in the 8 ns after each CLK
 edge, at 15 to 35 ps apart, while the clkgen gates, the comparator and the
@@ -567,6 +567,95 @@ The next clean-clone CI run, at 3e4c699, again gave every figure unchanged, in
 217.4 CPU minutes and 51.6 minutes. The sampling-instant deck took 49.3 CPU s
 within it and 26.3 s alone after it, so the host sped up towards its end, and
 the scaled figure of about 181 CPU minutes is a rough one.
+
+1.14 Cuts of the solver and idle cores at the end of the run
+------------------------------------------------------------
+
+The clean-clone CI run at 3e4c699 still missed both parts of the budget, and
+the tones bench at ff_cold ran alone for the last part of it, one ngspice run
+after another, on a machine with most of its cores idle. The cuts below were
+measured on 2026-12-21, each against the unchanged bench run beside it, on a
+host that ran the tones bench's sampling-instant deck in 11.2 CPU s at tt
+(21.9 s at the fastest reading of 1.13).
+
+**Start-up on KLU.** The start-up bench was the one whole-modulator transient
+without KLU, after KLU had stopped its supply ramp at 1.3 ns at ff_cold on an
+earlier netlist (1.6). On today's netlists it runs at every corner with the
+same figures, 1.321 us and 26 settled clocks left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Default solver, CPU s
+     - KLU, CPU s
+     - Common modes
+   * - tt
+     - 91.4
+     - 70.1
+     - final values within 0.04 mV
+   * - ss_cold
+     - 96.2
+     - 74.1
+     - final values within 0.05 mV
+   * - ss_hot
+     - 83.9
+     - 63.6
+     - same final values
+   * - ff_cold (scratch deck, same netlist)
+     - 166.9
+     - 125.9
+     - within 0.35 mV at every clock; every clock at least 3 mV from the
+       10 mV band
+
+The bench keeps KLU.
+
+**The loop bench's operating points.** A scratch copy of int1_loop at ff_cold
+that only solved the six operating points of one set-up took 16,090 Newton
+iterations and 22.3 CPU s: about 2,700 for each point, which the 48 AC runs of
+the bench repeat (ngspice solves the operating point again before every AC
+run). Dynamic gmin stepping stalls near a diagonal gmin of 2.7e-7 S in 13 of
+51 operating points at tt and 32 of 51 at ff_cold, and true gmin stepping then
+converges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - What it read
+   * - source stepping alone (gminsteps=0)
+     - 8.4 against 22.3 CPU s on the scratch copy; the whole bench 58.0
+       against 91.1 CPU s at tt and 63.1 against 138.7 s at ff_cold, figures
+       within 0.04 deg and 0.002 dB. At ss_cold source stepping failed in 7 of
+       the first 8 operating points and the transient operating point after it
+       failed too. Not taken.
+   * - spice3 gmin stepping (gminsteps=10)
+     - failed in all 19 operating points it reached at ff_cold before source
+       stepping took over. Not taken.
+   * - DC iteration limit itl2 of 10, 15, 20, 30 and 100 in place of 50
+     - 16.4, 16.2, 11.4, 19.7 and 26.1 CPU s on the scratch copy: no trend that
+       would hold at another corner or netlist. Not taken.
+   * - no gmin or source stepping, so the transient operating point alone
+     - an output common mode of 1.95 V on the scratch copy at ff_cold, the
+       supply rail. Not taken.
+
+The loop bench stays as it was.
+
+**Idle cores for the tones bench.** The tones bench and the model's block runs
+now hand their ngspice runs to scripts/runs.tcl. The first run starts at once;
+each further run starts only while a core of the machine is idle, which the
+count of runnable processes in /proc/stat tells, so that the bench adds no run
+while sign-off keeps every core busy and fills the cores that sign-off leaves
+idle towards the end of the run. The three transients and the three block runs
+of a corner form one queue. `signoff sim signoff/spoqi.toml tones --corner tt`
+on the otherwise idle machine took 531 CPU s and 175 s against 496 CPU s and
+501 s one run at a time, with every code, figure and parameter unchanged; at
+ff_cold it took 859 CPU s and 283 s and gave the figures of the CI run at
+3e4c699 again (model_fine_error_mv 0.5015). The CPU time rises by about 7 %
+for each run that goes beside another, as 1.13 measured, so the queue trades
+that for the length of the run.
 
 2 Integrators
 =============
@@ -1088,6 +1177,10 @@ attempts and what they read:
        and 0.30 to 0.11 and 0.13)
      - 0.5343 and 0.5153 mV at ff_cold (replay), against 0.5015 mV for the
        same scratch set-up with the pattern as it is; not kept
+   * - 5. an I/Q charge-sharing term in the joint fit of the clocked run
+     - share read 1.1e-5 at ff_cold, a twentieth of the hold bench's 2e-4;
+       0.4871 mV at ff_cold (replay), with one spare equation where the fit
+       asks for two; not kept (see below)
 
 A replay runs the tones bench's post-processing again on the transients of an
 earlier tones run with new parameters. The parameter runs of a replay must
@@ -1116,6 +1209,31 @@ pattern of attempt 4 (0.39 mV input-referred, which takes the carry term from
 -7.1e-4 to -1.9e-4 and the fit's residual from 37 to 29 uV), read 0.66 mV in
 the same replay with a scratch copy of the model. None of these meets the row
 at every corner from a block run of its own, so none is taken.
+
+The fifth attempt refitted the clocked run of the tones bench at ff_cold of
+2026-12-21 (a `signoff sim` run that gave the figures of the CI run at 3e4c699
+again) with one more unknown, the fraction of the two pairs' state difference
+that passes at each of the two channel changes between a channel's decisions.
+The fit read 1.1e-5, twenty times less than the 2e-4 of the hold bench, and
+moved the gains by up to 1e-5 and the offsets by up to 5 uV. Replayed with
+these terms the figure reads 0.4871 mV at ff_cold. The term is not taken: it
+leaves the fit one spare equation where the fit asks for two, its value is
+nowhere near the sharing that the hold bench reads, and the 0.014 mV that it
+gains is less than a change of the pattern or of the step limit alone moves the
+figure (attempt 4 and above), so it would pass the row by the fit's scatter and
+not by a modelled effect.
+
+Replays on the same transients bound the offsets' part. With both offsets at
+zero the figure reads 0.380 mV at ff_cold and 0.254 mV at tt, and with their
+signs reversed 0.202 mV at tt. Fitted from the three tones, the conversions'
+own offsets are -0.13 mV (I) and +0.10 mV (Q) at ff_cold and -0.02 and +0.10 mV
+at tt, while the block run reads +0.20 and -0.12 mV, and +0.10 and -0.05 mV:
+the difference of the two channels' offsets has opposite signs in the block run
+and in a conversion. Exchanging the I and Q terms, as if the pairs were swapped
+between the two runs, reads 0.406 mV (offsets) and 0.400 mV (offsets and
+gains), so that is not the cause. The model keeps the offsets that its own
+block run reads, as design review R12 asks, and the row stays pending at 0.5015
+mV with its five attempts.
 
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------

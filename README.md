@@ -250,10 +250,13 @@ configurations and prints its CPU time beside the total: 26.3 s after the run
 at 3e4c699, which scales that run to about 181 CPU minutes at the fastest
 reading. The deck took 49.3 s within that run, so the host was slower during
 most of it than at its end. The tones bench and the model's parameter runs
-keep one ngspice run going for every eight cores, since every run beside
-another costs more CPU time for the same work (design notes 1.13), and the
-serial tones bench at ff_cold sets the run's length. The 35 minutes on 8
-cores are not met. Earlier changes brought the run from 611 CPU minutes to
+start their first ngspice run at once and each further run only while a core
+of the machine is idle (scripts/runs.tcl), since every run beside another costs
+more CPU time for the same work (design notes 1.13): they add no run while
+sign-off keeps every core busy, and fill the cores that it leaves idle towards
+the end of the run, where the tones bench at ff_cold ran alone before (1.14).
+The start-up bench runs on KLU, in 23 to 25 % less CPU time with the same
+figures (1.14). Earlier changes brought the run from 611 CPU minutes to
 189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
