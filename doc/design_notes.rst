@@ -645,17 +645,29 @@ The loop bench stays as it was.
 
 **Idle cores for the tones bench.** The tones bench and the model's block runs
 now hand their ngspice runs to scripts/runs.tcl. The first run starts at once;
-each further run starts only while a core of the machine is idle, which the
-count of runnable processes in /proc/stat tells, so that the bench adds no run
-while sign-off keeps every core busy and fills the cores that sign-off leaves
-idle towards the end of the run. The three transients and the three block runs
-of a corner form one queue. `signoff sim signoff/spoqi.toml tones --corner tt`
-on the otherwise idle machine took 531 CPU s and 175 s against 496 CPU s and
-501 s one run at a time, with every code, figure and parameter unchanged; at
-ff_cold it took 859 CPU s and 283 s and gave the figures of the CI run at
-3e4c699 again (model_fine_error_mv 0.5015). The CPU time rises by about 7 %
-for each run that goes beside another, as 1.13 measured, so the queue trades
-that for the length of the run.
+each further run starts only when two cores of the machine have had no
+runnable process at every reading of /proc/stat over ten seconds. While
+sign-off has jobs waiting it fills a freed core within a second, so the bench
+adds no run then, and it fills the cores that sign-off leaves idle towards the
+end of its run; the second idle core is kept against another bench that saw
+the same cores. The three transients and the three block runs of a corner
+form one queue.
+
+The first form of the queue looked at one idle core over half a second and
+took a run's end from the end of its pipe. The clean-clone CI run at 3409676
+put eighteen ngspice runs on the eight cores within five minutes and was
+stopped. Each run sends its output to its log, so its pipe closes as it
+starts, and every run of a queue started at once; and nproc answers 1 under
+sign-off, which sets OMP_NUM_THREADS to 1 for each run. The queue now reads a
+run's end from the state of its process in /proc, and the machine's cores from
+nproc without OMP_NUM_THREADS; tests/runs.test holds a run with its output in a
+file and the core count under OMP_NUM_THREADS=1. With eight other busy
+processes on the machine the look answers no, and with four it answers yes.
+`signoff sim signoff/spoqi.toml tones --corner tt` on the otherwise idle
+machine then started a further run every 13 s and took 533 CPU s and 193 s,
+against 496 CPU s and 501 s one run at a time, with every code, figure and
+parameter unchanged. The CPU time rises by 7 % with the runs side by side,
+which the queue trades for the length of the run.
 
 2 Integrators
 =============

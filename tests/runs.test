@@ -8,6 +8,8 @@ source [file join $::project scripts runs.tcl]
 # Short waits, so that the tests take seconds
 set runs::settle_ms 20
 set runs::poll_ms 20
+set runs::watch_ms 300
+set runs::reading_ms 50
 
 set scratch [file join [tcltest::temporaryDirectory] runs-test]
 file delete -force $scratch
@@ -18,6 +20,14 @@ proc fake_run {label seconds code} {
     global scratch
     set mark [file join $scratch $label]
     return [open "|sh -c [list "sleep $seconds; echo $label > '$mark'; exit $code"]" r]
+}
+
+# A run that sends its output to a file, as the benches' ngspice runs do, so
+# that the pipe carries nothing and closes as the run starts
+proc quiet_run {label seconds} {
+    global scratch
+    set mark [file join $scratch $label]
+    return [open "|sh -c [list "exec sh -c 'sleep $seconds; echo $label' > '$mark' 2>&1 < /dev/null"]" r]
 }
 
 proc marks {} {
@@ -36,6 +46,29 @@ test runs-proc-stat {the count of runnable processes reads as a whole number of 
     set count [runs::runnable]
     expr {[string is integer -strict $count] && $count >= 1}
 } -result 1
+
+test runs-cores {the core count is the machine's, whatever OMP_NUM_THREADS says} -setup {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+} -body {
+    set ::env(OMP_NUM_THREADS) 1
+    expr {[runs::cores] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    if {$saved eq ""} {
+        unset -nocomplain ::env(OMP_NUM_THREADS)
+    } else {
+        set ::env(OMP_NUM_THREADS) $saved
+    }
+} -result 1
+
+test runs-ended-quiet {a run with its output in a file has not ended while it runs} -setup clear_marks -body {
+    set pipe [quiet_run quiet 0.5]
+    after 100
+    set before [runs::ended $pipe]
+    after 800
+    set after [runs::ended $pipe]
+    close $pipe
+    list $before $after [marks]
+} -result {0 1 quiet}
 
 test runs-idle-core {the idle-core look answers yes or no} -body {
     expr {[runs::idle_core] in {0 1}}
@@ -73,6 +106,23 @@ test runs-all-one-at-a-time {with most 1 the runs follow each other} -setup {
 } -cleanup {
     set runs::most $saved
 } -result 1
+
+test runs-all-quiet-one-at-a-time {runs with their output in files follow each other with most 1} -setup {
+    clear_marks
+    set saved $runs::most
+    set runs::most 1
+} -body {
+    set start [clock milliseconds]
+    set ended [runs::all [list \
+        a [list quiet_run a 0.3] \
+        b [list quiet_run b 0.3]]]
+    foreach {label pipe} $ended {
+        close $pipe
+    }
+    list [expr {[clock milliseconds] - $start >= 600}] [marks]
+} -cleanup {
+    set runs::most $saved
+} -result {1 {a b}}
 
 test runs-all-failed-run {a run that fails is reported when its pipe is closed} -setup clear_marks -body {
     set ended [runs::all [list \
