@@ -661,7 +661,7 @@ starts, and every run of a queue started at once; and nproc answers 1 under
 sign-off, which sets OMP_NUM_THREADS to 1 for each run. The queue now reads a
 run's end from the state of its process in /proc, and the machine's cores from
 nproc without OMP_NUM_THREADS; tests/runs.test holds a run with its output in a
-file and the core count under OMP_NUM_THREADS=1. With eight other busy
+file and the core count under OMP_NUM_THREADS=1. With seven other busy
 processes on the machine the look answers no, and with four it answers yes.
 `signoff sim signoff/spoqi.toml tones --corner tt` on the otherwise idle
 machine then started a further run every 13 s and took 533 CPU s and 193 s,

@@ -250,8 +250,8 @@ configurations and prints its CPU time beside the total: 26.3 s after the run
 at 3e4c699, which scales that run to about 181 CPU minutes at the fastest
 reading. The deck took 49.3 s within that run, so the host was slower during
 most of it than at its end. The tones bench and the model's parameter runs
-start their first ngspice run at once and each further run only while a core
-of the machine is idle (scripts/runs.tcl), since every run beside another costs
+start their first ngspice run at once and each further run only when two
+cores of the machine have stayed idle for ten seconds (scripts/runs.tcl), since every run beside another costs
 more CPU time for the same work (design notes 1.13): they add no run while
 sign-off keeps every core busy, and fill the cores that it leaves idle towards
 the end of the run, where the tones bench at ff_cold ran alone before (1.14).
