@@ -133,7 +133,7 @@ Model SNDR, worst corner           60.26 dB (ff_cold)   49.20 dB (ss_hot)
 Model image rejection, worst       50.19 dB (ff_cold)   44.23 dB (ff_cold)
 =================================  ===================  ===================
 
-The power and model figures come from the clean-clone CI run at 3e4c699
+The power and model figures come from the clean-clone CI run at ff86e20
 (section 5). The model records of both speeds hold the specification's
 -3 dBFS tone, 127 cycles in 1024 conversions, which is 7.75 kHz above 2 MHz in
 slow mode and 15.5 kHz in fast mode. Only the slow record is gated by a row.
@@ -154,7 +154,7 @@ Each figure names its run, using the names below.
 ===============  ==============================================================
 Name             Run
 ===============  ==============================================================
-CI               the clean-clone CI run at commit 3e4c699 (`make signoff` on
+CI               the clean-clone CI run at commit ff86e20 (`make signoff` on
                  the three configurations)
 sim              `signoff sim signoff/spoqi.toml BENCH --corner tt` of one bench
 make plots       the same at tt for int1_settle, int1_loop and model, then the
@@ -393,7 +393,7 @@ stands in the sign-off pending list with its best figure.
      - Reason
    * - model_fine_agreement (own row, max 0.5 mV)
      - 0.5015 mV at ff_cold (CI), 0.16 to 0.31 mV at the other corners
-     - Four attempts are recorded in the design notes, section 6.1. At
+     - Five attempts are recorded in the design notes, section 6.1. At
        ff_cold the forced-bit block run's offsets differ from the whole
        circuit's by -0.33 mV on I and +0.22 mV on Q, and the cause is not found.
    * - int1 hold over 64 clocks (max 0.077 mV)
@@ -406,14 +406,6 @@ stands in the sign-off pending list with its best figure.
    * - int1 loop gain at the crossed corners (min 60 dB)
      - 57.7 dB at ff, 85 C, 1.7 V, low passives (make crossed)
      - Longer output cascodes in OTA1 are the mend and are not made.
-   * - CPU budget of the sign-off run (200 CPU minutes, 35 minutes on 8 cores)
-     - 217.4 CPU minutes and 51.6 minutes (CI); 240.6 and 58.5 in the run
-       before, at abe547b
-     - The host's speed moved by a factor of two within an hour. Scaled by
-       the reference deck that CI runs alone after the configurations, the
-       run at 3e4c699 would take about 181 CPU minutes at the fastest
-       reading. The tones benches run one deck at a time to save CPU time,
-       which makes the run longer (design notes, section 1.13).
    * - Input-referred noise (stretch, max 100 uV)
      - 117.4 uV at ff_cold (CI)
      - A stretch row gates nothing. The OTA's thermal noise, set by the

@@ -669,6 +669,18 @@ against 496 CPU s and 501 s one run at a time, with every code, figure and
 parameter unchanged. The CPU time rises by 7 % with the runs side by side,
 which the queue trades for the length of the run.
 
+The clean-clone CI run at ff86e20, with KLU in the start-up bench and the
+queue as above, gave every figure of the run at 3e4c699 again in 96.6 CPU
+minutes and 19.7 minutes on 8 cores (spec check 13.9 minutes, planted faults
+3.5; tones 44.3, mismatch 6.5, model fault 6.0, int1_loop 5.6, model 5.4,
+startup 4.7 and slow 4.6 CPU minutes), against 217.4 CPU minutes and 51.6
+minutes. The reference deck took 19.6 CPU s alone after it, against 26.3 s
+after the run at 3e4c699 (and 49.3 s within that run), so most of the fall is
+the host's: scaled to the deck's fastest reading the two runs take about 108
+and 181 CPU minutes. Both parts of the budget are met in this run; the budget
+is printed by CI and not gated, since the host alone moves it by a factor of
+two.
+
 2 Integrators
 =============
 

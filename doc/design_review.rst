@@ -158,7 +158,8 @@ list of the sign-off configuration.
        cores cannot finish within CI's 120 minutes, and the slow bench reached
        its 100-minute limit on a loaded machine.
      - serious
-     - KLU in the transient decks but the start-up bench, a clkgen of 138
+     - KLU in the transient decks (in the start-up bench too since design
+       notes 1.14), a clkgen of 138
        transistors in place of 370 with the controls updated on CLK's falling
        edge, and bench limits for a loaded machine. ngspice lowers trtol to 1
        in any deck with XSPICE devices; the tones and slow decks restore 7 with
@@ -257,7 +258,9 @@ list of the sign-off configuration.
      - The model's block runs are three decks a corner (about 3 CPU minutes at
        tt and 5 at ff_cold). Cuts of today's benches and of the model's
        clocked deck were measured one deck at a time (design notes, 1.13);
-       none kept its figures, so none was taken.
+       none kept its figures, so none was taken. The start-up bench runs on
+       KLU with the same figures, and the tones and model benches start their
+       further runs only on cores that stay idle (design notes, 1.14).
      - CI prints the CPU minutes of each bench and of each configuration, and
        their sum against the budget of 200. The clean-clone CI run at
        0d4e22b took 239.9 CPU minutes (tones 113.6, model 15.2, model fault
@@ -268,8 +271,11 @@ list of the sign-off configuration.
        58.5 minutes, on a host that then ran the same deck at half its
        morning's speed (design notes, 1.13). CI now prints that deck's CPU
        time alone after the runs. The run at 3e4c699 took 217.4 CPU minutes
-       and 51.6 minutes, and the deck read 26.3 s after it. The budget is
-       missed and stands in the pending list.
+       and 51.6 minutes, and the deck read 26.3 s after it. The run at
+       ff86e20, with the changes of 1.14, gave every figure again in 96.6
+       CPU minutes and 19.7 minutes, and the deck read 19.6 s after it (about
+       108 CPU minutes at the fastest reading of the deck): both parts of
+       the budget are met.
    * - R12
      - The SNDR row counts the DC bin, and the model had no offset of the
        integrator path. 0.43 mV on Q alone sits 62.4 dB below the tone, as high
@@ -315,8 +321,8 @@ list of the sign-off configuration.
      - logic bench and the planted logic fault (swap one clock late). With
        the fault the bench read 452 failures (443 control checks and 9 ideal
        codes, fast conversion 0 reading code_q 169 against 359), and 0
-       without it (sim). The clean-clone CI runs at abe547b and 3e4c699
-       caught the fault with the same 452 failures.
+       without it (sim). The clean-clone CI runs at abe547b, 3e4c699 and
+       ff86e20 caught the fault with the same 452 failures.
    * - R16
      - int1 runs from its extracted netlist, so a model fault patched into
        int1's schematic changes nothing that runs.
@@ -327,8 +333,8 @@ list of the sign-off configuration.
        channel, against 2.2 mV that takes slow-mode SNDR below 48 dB.
      - Fault on the sndr row. At tt the model bench read offsets of 5.9 and
        4.4 mV and an SNDR of 37.6 dB with the fault (sim, patched copy).
-       The fault was caught in the CI runs at 0d4e22b, 08bcc9a, abe547b and
-       3e4c699 (32.29 dB at ss_hot in the last two).
+       The fault was caught in the CI runs at 0d4e22b, 08bcc9a, abe547b,
+       3e4c699 and ff86e20 (32.29 dB at ss_hot in the last three).
    * - R17
      - On the plan's own figures the sign-off run would take about 230 CPU
        minutes.
@@ -344,10 +350,11 @@ list of the sign-off configuration.
        transistors, at most 0.5 mV. The ideal reference's figure is printed
        beside it.
      - tones at four corners (model_fine_error_mv, ideal_fine_error_mv).
-       In the CI runs at 0d4e22b, 08bcc9a, abe547b and 3e4c699 the model differed
-       from the transistors by 0.16 to 0.31 mV at tt, ss_cold and ss_hot and
-       by 0.5015 mV at ff_cold, where the ideal differed by 1.71 mV. The row
-       is missed at ff_cold after four recorded attempts (design notes 6.1)
+       In the CI runs at 0d4e22b, 08bcc9a, abe547b, 3e4c699 and ff86e20 the
+       model differed from the transistors by 0.16 to 0.31 mV at tt, ss_cold
+       and ss_hot and by 0.5015 mV at ff_cold, where the ideal differed by
+       1.71 mV. The row is missed at ff_cold after five recorded attempts
+       (design notes 6.1)
        and stands in the pending list. model_error_lsb read 0 at all four
        corners.
    * - R19

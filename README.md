@@ -35,7 +35,7 @@ schematics (signoff/schematic.toml), because they read device internals, and
 an extraction of capacitance alone leaves the operating point unchanged. The
 SNDR and image-rejection rows come from the real-number model in model/, whose
 parameters are taken at each corner from block runs on the same netlists
-(section 5). Each figure names its run: the clean-clone CI run at commit 3e4c699
+(section 5). Each figure names its run: the clean-clone CI run at commit ff86e20
 (CI), `signoff sim signoff/spoqi.toml BENCH --corner C` of the bench alone
 (sim), the crossed-corner run (`make crossed`, design notes 1.11), `make hold`
 or `make model-share`.
@@ -234,30 +234,32 @@ architecture, section 3, as listed below.
 | code_i, code_q, valid | due 10 ns before the next CLK rise |
 | rst_n, mode | held by the bench, so at most 125 ns to any register and no hold check |
 
-The sign-off run has a budget of 200 CPU minutes, and it is not met. The last
-clean-clone CI run, at 3e4c699, took 51.6 minutes on 8 cores and 217.4 CPU
-minutes over the three configurations: tones 96.7 (its three transients and
-its own parameter runs), startup 23.8, int1_loop 18.1, mismatch 12.3, model
-11.1, slow 11.0, the model fault's rerun 7.6, and about 9 outside ngspice (the
-flow, Icarus and signoff itself). The run before it, at abe547b, gave the same
-figures in 240.6 CPU minutes and 58.5 minutes, and the run at 08bcc9a, without
-the logic bench and flow, in 220.8 CPU minutes. The CPU time of one run
-depends on the host more than on the project: the tones bench's
-sampling-instant deck at tt took 21.9 CPU s alone at one time of the day and
-42.2 to 45.0 s alone or in CI an hour later, on an idle machine as well
-(design notes 1.13). `make signoff` therefore runs that deck alone after the
-configurations and prints its CPU time beside the total: 26.3 s after the run
-at 3e4c699, which scales that run to about 181 CPU minutes at the fastest
-reading. The deck took 49.3 s within that run, so the host was slower during
-most of it than at its end. The tones bench and the model's parameter runs
-start their first ngspice run at once and each further run only when two
-cores of the machine have stayed idle for ten seconds (scripts/runs.tcl), since every run beside another costs
-more CPU time for the same work (design notes 1.13): they add no run while
-sign-off keeps every core busy, and fill the cores that it leaves idle towards
-the end of the run, where the tones bench at ff_cold ran alone before (1.14).
-The start-up bench runs on KLU, in 23 to 25 % less CPU time with the same
-figures (1.14). Earlier changes brought the run from 611 CPU minutes to
-189: a clock
+The sign-off run has a budget of 200 CPU minutes and the whole CI run one of 35
+minutes on 8 cores, and both are met. The last clean-clone CI run, at ff86e20,
+took 19.7 minutes on 8 cores and 96.6 CPU minutes over the three
+configurations: int1 2.9, schematic 0.5 and spoqi 93.2, of which tones 44.3
+(its three transients and its own parameter runs), mismatch 6.5, the model
+fault's rerun 6.0, int1_loop 5.6, model 5.4, startup 4.7, slow 4.6 and
+comp_weight 3.1, and about 7 outside ngspice (the flow, Icarus and signoff
+itself). Every figure of the run before, at 3e4c699, came out the same; that
+run took 217.4 CPU minutes and 51.6 minutes. The CPU time of one run depends on
+the host more than on the project: the tones bench's sampling-instant deck at
+tt took 21.9 CPU s alone at one time of the day and 42.2 to 45.0 s alone or in
+CI an hour later, on an idle machine as well (design notes 1.13). `make
+signoff` therefore runs that deck alone after the configurations and prints its
+CPU time beside the total: 19.6 s after the run at ff86e20, which scales that
+run to about 108 CPU minutes at the fastest reading, against about 181 for the
+run at 3e4c699. Two changes of this project's own account for part of the fall.
+The tones bench and the model's parameter runs start their first ngspice run at
+once and each further run only when two cores of the machine have stayed idle
+for ten seconds (scripts/runs.tcl), since every run beside another costs more
+CPU time for the same work (design notes 1.13): they add no run while sign-off
+keeps every core busy, and fill the cores that it leaves idle towards the end
+of the run, where the tones bench at ff_cold ran alone before (1.14). The
+start-up bench runs on KLU, in 23 to 25 % less CPU time with the same figures
+(1.14). The budget is printed, not gated, since the host's speed alone moves it
+by a factor of two.
+Earlier changes brought the run from 611 CPU minutes to 189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
 tolerance sevenfold in any deck with XSPICE devices (1.10); and the merged
@@ -276,5 +278,5 @@ picture of int1 in doc/.
 Every row of the specification is now built. The pending list in
 `signoff/pending` holds what is built and not yet met, each with its reason
 and best figure: the model's fine agreement at ff_cold, the int1 hold drift,
-the one crossed-corner case, the CPU budget with the 35-minute run, and the
-stretch row of input-referred noise, which gates nothing.
+the one crossed-corner case, and the stretch row of input-referred noise,
+which gates nothing.
