@@ -1259,6 +1259,14 @@ gains), so that is not the cause. The model keeps the offsets that its own
 block run reads, as design review R12 asks, and the row stays pending at 0.5015
 mV with its five attempts.
 
+The states at the decisions of the same runs also differ: int2's Q state after
+its first transfer reads -3.6, +0.4 and -0.3 mV from the model's in the three
+tones at ff_cold (within 0.05 mV at tt), and int2's states at the end of a
+conversion differ by up to 8 mV at both corners. A scratch model with a
+coupling between int2's two pairs (-0.01 to +0.005 of the other pair's step)
+moved the figure by less than 0.01 mV, since the estimate's bits take up what
+int2's state misses, so int2's states are not the cause either.
+
 6.2 Held samples read after the top plates had moved
 ----------------------------------------------------
 
