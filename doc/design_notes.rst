@@ -1264,7 +1264,7 @@ its first transfer reads -3.6, +0.4 and -0.3 mV from the model's in the three
 tones at ff_cold (within 0.05 mV at tt), and int2's states at the end of a
 conversion differ by up to 8 mV at both corners. A scratch model with a
 coupling between int2's two pairs (-0.01 to +0.005 of the other pair's step)
-moved the figure by less than 0.01 mV, since the estimate's bits take up what
+moved the estimates by 0.02 mV at most and the figure not at all, since the estimate's bits take up what
 int2's state misses, so int2's states are not the cause either.
 
 6.2 Held samples read after the top plates had moved
