@@ -175,8 +175,8 @@ proc sine_phase {degrees} {
 }
 
 # The three transients and the model's three block runs at this corner go in
-# one queue: the first starts at once and the others while a core of the
-# machine is idle (scripts/runs.tcl, design notes 1.13).
+# one queue: the first starts at once and each other one only when cores of
+# the machine stay idle (scripts/runs.tcl, design notes 1.14).
 set runs {}
 set jobs {}
 set index 0

@@ -786,19 +786,15 @@ proc model_params::collect {folder ended} {
     set vdd [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set cells [read_netlist $env(SIGNOFF_NETLIST)]
 
-    set clocked [file join $folder clocked]
-    set static [file join $folder static]
-    set comp [file join $folder comp]
-    foreach deck {clocked static comp} {
-        if {![dict exists $ended model_$deck]} {
-            error "no model_$deck run"
-        }
-    }
     # Every pipe is closed, also after the first failure
     set failed ""
     foreach deck {clocked static comp} {
         if {[catch {
-            set ${deck}_figures [finish_deck model_$deck [set $deck] [dict get $ended model_$deck]]
+            if {![dict exists $ended model_$deck]} {
+                error "no model_$deck run"
+            }
+            set ${deck}_figures [finish_deck model_$deck [file join $folder $deck] \
+                [dict get $ended model_$deck]]
         } message] && $failed eq ""} {
             set failed $message
         }
@@ -806,6 +802,7 @@ proc model_params::collect {folder ended} {
     if {$failed ne ""} {
         error $failed
     }
+    set clocked [file join $folder clocked]
 
     # Capacitor ratios from the netlist, MIM units from the static run
     set units [dict create]
