@@ -680,6 +680,9 @@ the host's: scaled to the deck's fastest reading the two runs take about 108
 and 181 CPU minutes. Both parts of the budget are met in this run; the budget
 is printed by CI and not gated, since the host alone moves it by a factor of
 two.
+The next clean-clone CI run, at dc1d215, after the model's three block runs
+were finished in one loop, gave every value of spec/values.csv again in 91.8
+CPU minutes and 18.7 minutes, with the reference deck at 15.6 CPU s.
 
 2 Integrators
 =============

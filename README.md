@@ -235,7 +235,7 @@ architecture, section 3, as listed below.
 | rst_n, mode | held by the bench, so at most 125 ns to any register and no hold check |
 
 The sign-off run has a budget of 200 CPU minutes and the whole CI run one of 35
-minutes on 8 cores, and both are met. The last clean-clone CI run, at ff86e20,
+minutes on 8 cores, and both are met. The clean-clone CI run at ff86e20
 took 19.7 minutes on 8 cores and 96.6 CPU minutes over the three
 configurations: int1 2.9, schematic 0.5 and spoqi 93.2, of which tones 44.3
 (its three transients and its own parameter runs), mismatch 6.5, the model
@@ -257,8 +257,10 @@ CPU time for the same work (design notes 1.13): they add no run while sign-off
 keeps every core busy, and fill the cores that it leaves idle towards the end
 of the run, where the tones bench at ff_cold ran alone before (1.14). The
 start-up bench runs on KLU, in 23 to 25 % less CPU time with the same figures
-(1.14). The budget is printed, not gated, since the host's speed alone moves it
-by a factor of two.
+(1.14). The next clean-clone CI run, at dc1d215, which only reordered how the
+model's block runs are finished, gave every figure again in 91.8 CPU minutes
+and 18.7 minutes (reference deck 15.6 s). The budget is printed, not gated,
+since the host's speed alone moves it by a factor of two.
 Earlier changes brought the run from 611 CPU minutes to 189: a clock
 generator of 138 transistors instead of 370 (design notes 1.6); `set
 xtrtol=7` in the tones and slow decks, since ngspice lowers its truncation
