@@ -99,6 +99,10 @@ Input            2 MHz IF, 0.9 V common mode, 100 ohm source impedance per side
 Full scale       +-0.8 V differential
 ===============  =============================================================
 
+After the clock has been stopped with the supply on, int2's output common mode
+can sit at ground, and at ff_cold it fails to settle within the 5 us start-up
+limit after the clock restarts.
+
 The four corners of the sign-off runs are listed below. Passives set the
 resistor and capacitor corners of the PDK.
 
@@ -190,6 +194,10 @@ built reads not yet run. Stretch rows gate nothing. `make datasheet` remakes
 the tables from build/signoff/\*/spec/values.csv.
 
 .. include:: datasheet_tables.rst
+
+The startup row and the own row startup_settled_tail are timed from the start
+of a 1 us ramp of the supply, the references and the bias currents, with the
+clock running from the start of the ramp.
 
 5.3 Figures outside CI
 ----------------------

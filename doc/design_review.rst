@@ -364,3 +364,10 @@ list of the sign-off configuration.
      - The model draws in integer nanovolts and scales.
      - Model test of a noise-only run: the per-sample rms of kT/C on Cs and
        Cd and 50 uV of OTA noise (165.4 uV planned) reads within 10 %.
+   * - R20
+     - With the clock stopped and the supply on, int2's output common mode
+       sits at ground; at ff_cold it misses the 5 us start-up limit on
+       restart.
+     - minor
+     - Datasheet sections 3 and 5.2 state it.
+     - No bench stops the clock.

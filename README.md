@@ -51,7 +51,7 @@ or `make model-share`.
 | Supply power, slow mode | at most 2.5 mW | 0.996 mW (tt) | CI | met, extracted |
 | Supply power, fast mode (no row) | none | 0.997 mW (tt), 0.856 to 1.171 mW (ff_cold) | CI | extracted |
 | I and Q offsets without mismatch, difference (own row) | at most 1 mV | 0.46 mV (ss_cold) | CI | met, extracted |
-| Start-up to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
+| Start-up from a 1 us supply ramp with the clock running, to both common modes within 10 mV | at most 5 us | 1.32 us (all four corners) | CI | met, extracted |
 | Current-source headroom (own rows) | at least 0.15 V | 0.157 V int1, 0.153 V int2 (ss_cold) | CI, signoff/schematic.toml | met, schematic |
 | int1 hold over 64 clocks (own rows, outside CI) | at most 0.077 mV | 4.56 mV (I), 4.62 mV (Q) at tt; 8.13 and 7.84 mV with the levels exchanged | `make hold`, and a scratch run with the levels exchanged | missed, extracted, pending (design notes 5.7) |
 | Model SNDR, slow mode, -3 dBFS tone 7.75 kHz above 2 MHz | at least 48 dB (stretch 54 dB) | 60.26 dB (ff_cold), 60.26 to 61.45 dB | CI | met, model |
