@@ -195,9 +195,9 @@ the tables from build/signoff/\*/spec/values.csv.
 
 .. include:: datasheet_tables.rst
 
-The startup row and the own row startup_settled_tail are timed from the start
-of a 1 us ramp of the supply, the references and the bias currents, with the
-clock running from the start of the ramp.
+The startup row and the own row startup_settled_tail come from a 1 us ramp of
+the supply, the references and the bias currents, with the clock running
+through the ramp. The startup row is timed from the start of the ramp.
 
 5.3 Figures outside CI
 ----------------------
